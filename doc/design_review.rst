@@ -1,0 +1,106 @@
+Design review of the readout channel
+====================================
+
+The channel plan was reviewed before design work began, by reading and hand calculation.
+A second review of the plan later added two cases (R2-1 and R2-2). Each finding that holds
+is listed here with the case that fails without its fix, and the run that covers it. Rows
+marked *pending* name a part that is not built yet; they stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - 5 fF on 0 fF, RX parasitic 121 to 484 fF, dummy 121 fF. Half the pair's charge is common
+       mode and nothing holds the summing nodes' mean, so each phi1 the unequal lines carry
+       away a differential share. The output at 484 fF falls to about 45% of its value at 121 fF.
+     - serious
+     - Input common-mode loop (``rdo_icmfb``) holds the mean of the summing nodes at VCM while
+       integrating, parked in the reset clock.
+     - ``parasitic`` row; project row ``parasitic_58`` (5 fF on 58 fF); ``cm_stability``;
+       ``classify`` at 58 fF.
+   * - DR-02
+     - TX return launched by phi2's fall races the opening of the summing-node switch. On the
+       58 fF baseline the race leaves about -4 fF of offset of one sign in both reads, so every
+       2 fF pair reads equal.
+     - serious
+     - TX lines and injection plates step at phi2's rising edge and return at phi1's rising
+       edge, when the lines are back on VCM (``stp`` latch in ``rdo_txdrive``).
+     - ``classify`` at 58 fF on every corner; ``classify.sp`` prints ``offset_ff`` (half sum of
+       both reads, in fF) on both baselines.
+   * - DR-03
+     - A threshold fixed for N = 8 is 8/N fF at the input: at N = 1 a 2 fF pair reads equal, at
+       N = 15 a 0.6 fF pair reads ridge.
+     - serious
+     - ``nint`` selects the ladder taps VCM +- N * VDD / 300 through two one-hot muxes.
+     - project row ``classify_nint`` (2 fF at N = 4 and 15, typical corner).
+   * - DR-04
+     - At the cap-high corner Cint is 171 fF, so the ratiometric threshold is 1.14 fF and a
+       2 fF pair reads right only while the offset stays under 0.86 fF.
+     - serious
+     - Offset budget of 0.25 fF sigma; the model takes the threshold as Cint / 150 fF.
+     - ``classify.sp`` prints ``threshold_ff`` and ``margin_ff`` at every corner (the slow
+       corner is the cap-high one); ``mismatch_yield`` (pending).
+   * - DR-05
+     - The lvt pair's gate-source voltage is about 0.6 V with body effect at ss, -20 C, which
+       leaves under 0.1 V for the tail at VCM = 0.81 V.
+     - minor
+     - Low overdrive in the pair, a wide tail device.
+     - ``classify`` and ``loop`` at ss.
+   * - DR-06
+     - Gain error accumulates over 8 clocks (about 11/A); beta must include Cgs; the load must
+       include (1 - beta) * Cint.
+     - minor
+     - Open-loop gain of at least 1000 designed; GBW of at least 27 MHz.
+     - ``parasitic`` and ``classify``.
+   * - DR-07
+     - A two-flop synchroniser on the falling edge for ``start`` adds up to 1 us and breaks 11 us.
+     - minor
+     - One rising-edge flop, then the falling-edge state register: valid 10.25 to 10.75 us after
+       start.
+     - ``read_time`` (start placed just after a rising edge, the worst phase).
+   * - DR-08
+     - Mode changes in the sequencer: ``nint`` lowered mid-read, ``test_en`` changed mid-read,
+       ``start`` held through reset, reset released near a falling edge, start while busy.
+     - minor
+     - ``nint``, ``test_en`` and ``inj`` registered at the start edge; the start detector resets
+       to "seen high"; synchronised reset release; start while busy ignored.
+     - logic bench mode-change cases and ``logic_reset`` (pending).
+   * - DR-09
+     - Phases gated by the sequencer would give the CMFB one refresh a read, from 0 V.
+     - minor
+     - Free-running phases from power-up; the read starts at 4 us.
+     - ``classify``; ``bias_startup``.
+   * - DR-10
+     - Injection capacitors on the summing nodes would lose their charge in phi1. With the
+       RX-side capacitor open, ``inj`` = 01 reads equal and 11 reads valley-first.
+     - minor
+     - Injection capacitors on the ``rx`` and ``rxd`` pins, outside the input switches; the
+       self-test compares all four codes.
+     - project row ``inject_classify`` on transistors; ``selftest_open_path`` (pending).
+   * - DR-11
+     - Smaller budget corrections: offset charge ((C_rx + C_d) / 2) * Vos, 2.9 sigma for 99 of
+       100 samples, TX row loads of about 3 uA, CI time, a VCM buffer when tiled.
+     - minor
+     - Carried in the plan's budgets.
+     - ``supply_current``; ``mismatch_yield`` (pending); CI run time in the README.
+   * - R2-1
+     - ``rdo_inject`` with its two ladder taps swapped steps the wrong way, and no transistor
+       bench uses injection, so a broken production test would pass every row.
+     - serious
+     - Whole-channel transistor runs in test mode, no finger, ``inj`` = 00, 01, 10 and 11, held
+       to their expected codes at every corner.
+     - project row ``inject_classify``.
+   * - R2-2
+     - ICMFB mismatch holds the summing nodes' mean off VCM. On the 58 fF baseline the lines
+       differ by 116 fF, so each mV adds about 0.07 fF of offset; a 5 mV sigma takes the yield
+       margin from 3.4 to 2.0 sigma. At 0 fF the term vanishes.
+     - serious
+     - ICMFB offset budgeted at 2 mV sigma or less. The mismatch run takes each sample's core
+       offset on the 58 fF baseline as well as at 0 fF.
+     - ``mismatch_yield`` (pending; the rule stands in its pending row).
