@@ -1,0 +1,110 @@
+* Integrator input-referred noise after 8 integrations, in fF
+* This is an estimate from .noise, because ngspice has no periodic noise analysis. Each configuration is
+* held static, and the noise integrated from 10 kHz to 10 GHz is taken as the sampled variance:
+* each phi1 leaves the line's kT/C and each phi2 the summing node's noise on the RX and dummy lines
+* (8 times), and the reset and the decision each leave one sample on the outputs.
+
+.options sparse
+
+* Line loads: RX 121 fF + 116 fF of pixels, dummy 121 fF (kit MIM, 2 fF/um2 over (w + 0.15)^2)
+.param crx_w=9.85 crxd_w=7.6
+
+* Supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* VCM from the channel's ladder, thresholds at N = 8
+rsel8 hi tsel8 1k
+rseloff lo tseloff 1k
+xladder tseloff tseloff tseloff tseloff tseloff tseloff tseloff tsel8
++ tseloff tseloff tseloff tseloff tseloff tseloff tseloff tseloff vcm thp thn vinjl vinjh vdd vss rdo_ladder
+
+* Switch states: rst_on selects reset, int_on selects p2
+.param rst_on=0 int_on=0
+vp1 p1_src 0 {vdd * (1 - int_on) * (1 - rst_on) + vdd * rst_on}
+vp1b p1b_src 0 {vdd - vdd * (1 - int_on) * (1 - rst_on) - vdd * rst_on}
+vp2 p2_src 0 {vdd * int_on * (1 - rst_on)}
+vp2b p2b_src 0 {vdd - vdd * int_on * (1 - rst_on)}
+vrst rst_src 0 {vdd * rst_on}
+vrstb rstb_src 0 {vdd * (1 - rst_on)}
+rp1 p1_src p1 1k
+rp1b p1b_src p1b 1k
+rp2 p2_src p2 1k
+rp2b p2b_src p2b 1k
+rrst rst_src rst 1k
+rrstb rstb_src rstb 1k
+rc1 lo c1 1k
+rc1b hi c1b 1k
+rc2 hi c2 1k
+rc2b lo c2b 1k
+
+* Core with its loads
+xbias ibo ibi vdd vss rdo_bias
+XCRX rx vss sky130_fd_pr__cap_mim_m3_1 W={crx_w} L={crx_w} MF=1 m=1
+XCRXD rxd vss sky130_fd_pr__cap_mim_m3_1 W={crxd_w} L={crxd_w} MF=1 m=1
+xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W=5.55 L=5.55 MF=1 m=1
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W=5.55 L=5.55 MF=1 m=1
+
+* Operating point: the state just after reset. 1 GH inductors bridge each Cint, park the input
+* common-mode loop and hold the CMFB node at its steady-state equation; they are open in the band.
+lbp xint.sump outn 1e9
+lbn xint.sumn outp 1e9
+lpk xint.xicmfb.icm xint.xicmfb.x2 1e9
+bcm cmdc 0 v=v(xint.vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
+lcm cmdc xint.cmfb 1e9
+
+* Dummy input for .noise: a zero source that no figure uses
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* phi1: the lines settle to vcm through the hold switches
+alterparam rst_on=0
+alterparam int_on=0
+reset
+noise v(rx) vnin dec 20 10k 10g
+set hold_rx = "$&onoise_total"
+noise v(rxd) vnin dec 20 10k 10g
+set hold_rxd = "$&onoise_total"
+noise v(outp, outn) vnin dec 20 10k 10g
+set decide_out = "$&onoise_total"
+
+* phi2: the lines on the summing nodes
+alterparam rst_on=0
+alterparam int_on=1
+reset
+noise v(rx) vnin dec 20 10k 10g
+set int_rx = "$&onoise_total"
+noise v(rxd) vnin dec 20 10k 10g
+set int_rxd = "$&onoise_total"
+
+* reset: Cint shorted, the OTA in unity gain
+alterparam rst_on=1
+alterparam int_on=0
+reset
+noise v(outp, outn) vnin dec 20 10k 10g
+set reset_out = "$&onoise_total"
+
+* Charge per clock, then referred to the input through nint * vdd
+let crx = 2e-15 * (9.85 + 0.15)^2
+let crxd = 2e-15 * (7.6 + 0.15)^2
+let q2_clock = crx^2 * ($hold_rx^2 + $int_rx^2) + crxd^2 * ($hold_rxd^2 + $int_rxd^2)
+let q2_once = (150e-15)^2 * ($reset_out^2 + $decide_out^2)
+let input_ff = sqrt(8 * q2_clock + q2_once) / (8 * $supply) * 1e15
+let hold_rx_uv = $hold_rx * 1e6
+let int_rx_uv = $int_rx * 1e6
+let reset_out_uv = $reset_out * 1e6
+echo "hold_rx_uv = $&hold_rx_uv"
+echo "int_rx_uv = $&int_rx_uv"
+echo "reset_out_uv = $&reset_out_uv"
+echo "input_ff = $&input_ff"
+.endc
+.end

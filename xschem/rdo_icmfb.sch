@@ -1,0 +1,218 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=sump}
+C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=sumn}
+C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=vcm}
+C {devices/iopin.sym} -400 90 0 0 {name=p4 lab=ibi}
+C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=rst}
+C {devices/ipin.sym} -400 150 0 0 {name=p6 lab=rstb}
+C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB L=4 W=32
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibi}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibi}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {bias diode: 5 uA from ibi} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MPT L=4 W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 30 0 1 {name=l5 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=ibi}
+C {devices/lab_pin.sym} 340 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {tail: 2.5 uA} 260 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MSA L=2 W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 660 30 0 1 {name=l9 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=sump}
+C {devices/lab_pin.sym} 660 -30 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=tail}
+T {sense: large for 2 mV offset, own well} 580 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MSB L=2 W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 980 30 0 1 {name=l13 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=sumn}
+C {devices/lab_pin.sym} 980 -30 0 1 {name=l15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=tail}
+T {sense: large for 2 mV offset, own well} 900 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MRA L=2 W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1300 30 0 1 {name=l17 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1300 -30 0 1 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=tail}
+T {reference: as the sense devices} 1220 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MRB L=2 W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l21 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l23 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 sig_type=std_logic lab=tail}
+T {reference: as the sense devices} 1540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MMA L=4 W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {mirror: long for matching} -60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=MMB L=4 W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 230 0 1 {name=l29 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 300 260 0 0 {name=l30 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 340 290 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 260 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {mirror: long for matching} 260 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MDRV L=4 W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 660 230 0 1 {name=l33 sig_type=std_logic lab=icm}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l34 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 660 290 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 260 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {second stage: 2.5 uA, twice the mirror} 580 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 260 0 0 {name=MPL L=4 W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 980 290 0 1 {name=l37 sig_type=std_logic lab=icm}
+C {devices/lab_pin.sym} 940 260 0 0 {name=l38 sig_type=std_logic lab=ibi}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 260 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {second stage load: 2.5 uA} 900 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 260 0 0 {name=CC model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 230 0 1 {name=l41 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1280 290 0 1 {name=l42 sig_type=std_logic lab=icm}
+T {Miller: 100 fF} 1220 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 260 0 0 {name=MPKn L=0.15 W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l43 sig_type=std_logic lab=icm}
+C {devices/lab_pin.sym} 1580 260 0 0 {name=l44 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1620 290 0 1 {name=l45 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1620 260 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {park: second stage as a diode} 1540 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPKp L=0.35 W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l47 sig_type=std_logic lab=icm}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l49 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l50 sig_type=std_logic lab=vdd}
+T {PMOS half: lvt minimum L} -60 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 520 0 0 {name=CFP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 490 0 1 {name=l51 sig_type=std_logic lab=sump}
+C {devices/lab_pin.sym} 320 550 0 1 {name=l52 sig_type=std_logic lab=icm}
+T {return: 100 fF} 260 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 520 0 0 {name=CFN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 490 0 1 {name=l53 sig_type=std_logic lab=sumn}
+C {devices/lab_pin.sym} 640 550 0 1 {name=l54 sig_type=std_logic lab=icm}
+T {return: 100 fF} 580 570 0 0 0.2 0.2 {}
