@@ -51,8 +51,15 @@ clean:
 # Tests: the project's own checks, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff
-test: all pytest signoff
+.PHONY: setup demo test pytest signoff
+setup:
+	bash scripts/setup.sh
+
+# Main job: a double read of the six pixel pairs at the typical corner
+demo: setup all
+	signoff sim signoff/readout.toml classify --corner tt
+
+test: setup all pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
