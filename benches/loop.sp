@@ -42,8 +42,12 @@ xbias ibo ibi vdd vss rdo_bias
 XCRX rx vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 XCRXD rxd vss sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 MF=1 m=1
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
-XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W=5.55 L=5.55 MF=1 m=1
-XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W=5.55 L=5.55 MF=1 m=1
+* Next stage: the two comparators, clock low as while integrating, and the wire to them
+rcmpclk lo cmpclk 1k
+xcmph outp outn thp thn cmpclk qh qhb vdd vss rdo_comparator
+xcmpl outn outp thp thn cmpclk ql qlb vdd vss rdo_comparator
+cwp outp vss 40f
+cwn outn vss 40f
 
 * Operating point of the integrating configuration: the state just after reset.
 * An SC CMFB and the integrating capacitors hold charge, not a DC level, so 1 GH inductors
@@ -71,8 +75,11 @@ XMRPN sump rst on vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.2
 XMRPP sump rstb on vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XMRNN sumn rst op vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XMRNP sumn rstb op vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCLP2 op vss sky130_fd_pr__cap_mim_m3_1 W=5.55 L=5.55 MF=1 m=1
-XCLN2 on vss sky130_fd_pr__cap_mim_m3_1 W=5.55 L=5.55 MF=1 m=1
+* Next stage: the two comparators, clock low as while integrating, and the wire to them
+xcmph2 op on thp thn cmpclk qh2 qhb2 vdd vss rdo_comparator
+xcmpl2 on op thp thn cmpclk ql2 qlb2 vdd vss rdo_comparator
+cwp2 op vss 40f
+cwn2 on vss 40f
 lbp2 sump on 1e9
 lbn2 sumn op 1e9
 lpk2 xicm.icm xicm.x2 1e9

@@ -1,4 +1,4 @@
-* Bias start-up from a zero supply, ramp of ramp_us, integrator-side diode loads
+* Bias start-up from a zero supply, ramp of ramp_us, loaded by the integrator
 
 * Supply: linear ramp behind 10 Ohm
 vsup vdd_src 0 pwl(0 0 {ramp_us * 1u} {vdd})
@@ -7,13 +7,16 @@ vss vss 0 0
 
 xdut ibo ibi vdd vss rdo_bias
 
-* Loads as in the integrator (OTA and input common-mode loop bias diodes), ammeters in series
-vmo load_o ibo 0
-vmi load_i ibi 0
-xlo load_o load_o vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-+ nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0
-xli load_i load_i vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-+ nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+* Load: the integrator itself, held in its reset configuration by the supply through 1 kOhm,
+* with its VCM from the ladder; ammeters in series with the two bias lines
+vmo ibo_l ibo 0
+vmi ibi_l ibi 0
+rhi vdd hi 1k
+rlo vss lo 1k
+xladder lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo vcm thp thn vinjl vinjh vdd vss rdo_ladder
+crx rx vss 121f
+crxd rxd vss 121f
+xint rx rxd outp outn vcm ibo_l ibi_l hi lo lo hi lo hi hi lo hi lo vdd vss rdo_integrator
 cwo ibo vss 20f
 cwi ibi vss 20f
 

@@ -29,6 +29,18 @@ aseq_out [d_rst_en d_int_en d_dec_en d_pol d_tx_en d_inj_rx d_inj_rxd
 +  tsel8 tsel7 tsel6 tsel5 tsel4 tsel3 tsel2 tsel1
 +  code1 code0 code11 code10 code21 code20 valid busy err] rdo_logic_out
 
+* Analog blocks
+xana clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd
++ tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15 tsel16
++ tx_a tx_b rx rxd qh ql outp outn cmpclk vdd vss rdo_analog
+.ends rdo_channel
+
+* The analog blocks of the channel and their wire loads, driven by the sequencer's pins;
+* outp, outn and cmpclk are brought out for the benches' probes
+.subckt rdo_analog clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd
++ tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15 tsel16
++ tx_a tx_b rx rxd qh ql outp outn cmpclk vdd vss
+
 * Bias and references
 xbias ibo ibi vdd vss rdo_bias
 xladder tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12
@@ -79,4 +91,4 @@ cw_rst_en rst_en vss {cw_logic}
 cw_dec_en dec_en vss {cw_logic}
 cw_inj_rx inj_rx vss {cw_logic}
 cw_inj_rxd inj_rxd vss {cw_logic}
-.ends rdo_channel
+.ends rdo_analog

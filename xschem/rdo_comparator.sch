@@ -92,7 +92,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l17 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=inph}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l19 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {signal: 8/1, offset sigma 3.3 mV with the latch} 60 40 0 0 0.2 0.2 {}
@@ -126,7 +126,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l25 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l26 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l26 sig_type=std_logic lab=innh}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l27 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {signal: matched to MIP} 660 40 0 0 0.2 0.2 {}
@@ -634,3 +634,31 @@ C {devices/lab_pin.sym} 2080 400 0 0 {name=l146 sig_type=std_logic lab=qi}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 400 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {output: matched to MOQ} 2160 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 -900 0 0 {name=RIP
+W=0.35
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -300 -930 0 1 {name=l149 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -300 -870 0 1 {name=l150 sig_type=std_logic lab=inph}
+C {devices/lab_pin.sym} -320 -900 0 0 {name=l151 sig_type=std_logic lab=vss}
+T {input hold: about 120 k, tau 100 ns with CIP: isolates the integrator from the kickback and from CIP above a few MHz} -240 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -900 0 0 {name=RIN
+W=0.35
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -930 0 1 {name=l152 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 300 -870 0 1 {name=l153 sig_type=std_logic lab=innh}
+C {devices/lab_pin.sym} 280 -900 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {input hold: matched to RIP} 360 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -900 0 0 {name=CIP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -930 0 1 {name=l155 sig_type=std_logic lab=inph}
+C {devices/lab_pin.sym} 900 -870 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {input hold: 0.8 pF, the ladder tap's 1.6 pF shared by two comparators, so signal and reference gates take the same common-mode kick} 960 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -900 0 0 {name=CIN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -930 0 1 {name=l157 sig_type=std_logic lab=innh}
+C {devices/lab_pin.sym} 1500 -870 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {input hold: matched to CIP} 1560 -860 0 0 0.2 0.2 {}
