@@ -95,7 +95,8 @@ marked *pending* name a part that is not built yet; they stand in ``signoff/pend
      - serious
      - Whole-channel transistor runs in test mode, no finger, ``inj`` = 00, 01, 10 and 11, held
        to their expected codes at every corner.
-     - project row ``inject_classify``.
+     - project row ``inject_classify`` at every corner; planted fault
+       ``tests/faults/inject_taps_swapped.patch`` (taps swapped) must fail it.
    * - R2-2
      - ICMFB mismatch holds the summing nodes' mean off VCM. On the 58 fF baseline the lines
        differ by 116 fF, so each mV adds about 0.07 fF of offset; a 5 mV sigma takes the yield
@@ -103,4 +104,6 @@ marked *pending* name a part that is not built yet; they stand in ``signoff/pend
      - serious
      - ICMFB offset budgeted at 2 mV sigma or less. The mismatch run takes each sample's core
        offset on the 58 fF baseline as well as at 0 fF.
-     - ``mismatch_yield`` (pending; the rule stands in its pending row).
+     - project row ``icmfb_offset`` (sigma of the summing nodes' mean less VCM over 30
+       mismatch samples, at most 2 mV): not met, listed in ``signoff/pending``;
+       ``mismatch_yield`` (pending; the rule stands in its pending row).

@@ -29,7 +29,41 @@ keeps the integrator's own offset from ever flipping a class.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor schematics (no layout is drawn yet), simulated by
+`signoff run signoff/readout.toml` on 2026-12-22 over the corners tt (1.8 V, 27 C), ss (1.62 V,
+-20 C, cap and res high) and ff (1.98 V, 85 C, cap and res low), except `icmfb_offset`, from
+`signoff sim signoff/readout.toml icmfb` the same day. That run ended in SIGNOFF FAIL only
+because `signoff/pending` was not yet written; every failing row is now listed there. Rows
+marked *project* are the project's own, from the design review.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| classify_typical: 6 pairs right over both reads, tt | at least 1 | 1 | tt | schematic | met |
+| classify: 6 pairs right over both reads, every corner | at least 1 | 1 | all | schematic | met (extracted core not drawn yet) |
+| read_time: start to valid | at most 11 us | 10.742 us | all | schematic | met |
+| supply_current: average over a double read | at most 180 uA | 75.3 uA | tt | schematic | met |
+| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 5.35% | ss | schematic | **missed**, pending |
+| noise: input-referred, 8 integrations | at most 0.1 fF | 0.026 fF | ff | schematic (.noise estimate) | met |
+| noise_stretch | at most 0.05 fF | 0.026 fF | ff | schematic (.noise estimate) | met (stretch) |
+| dm_stability: differential loop phase margin | at least 60 deg | 72.2 deg | ff | schematic | met |
+| cm_stability: CMFB and input common-mode loops | at least 45 deg | 50.0 deg | ff | schematic | met |
+| bias_startup: 1 and 100 us ramps | at most 20 us | 0.58 us | ss | schematic | met |
+| mismatch_yield | at least 0.99 | - | ss | model | not built, pending |
+| model_agreement | at most 5% | - | - | model vs extracted core | not built, pending |
+| selftest_open_path, logic_bench, logic_reset | - | - | - | logic | not built, pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | - | - | - | flow | not built, pending |
+| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 5.83% | ss | schematic | **missed**, pending |
+| *project* classify_nint: 2 fF at nint = 4 and 15 | at least 1 | 1 | tt | schematic | met |
+| *project* inject_classify: test mode, inj = 00 to 11 | at least 1 | 1 | all | schematic | met |
+| *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 96.3% | ss | schematic | met |
+| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 4.14 mV | ss | schematic | **missed**, pending |
+
+At the slow corner the threshold is 1.137 fF and the offset on the 58 fF baseline 0.002 fF
+(no mismatch), which leaves 0.861 fF of margin on a 2 fF pair (`classify.sp` at ss, same run).
+The two planted faults in `tests/faults/` were both caught by the rows they aim at.
+
+CI (`.ci/run` on a clean clone, 8 cores) takes CI_MINUTES minutes; the longest single ngspice
+run is the classify deck at nint = 15, tt: 95 s of CPU.
 
 ## Use
 
