@@ -64,51 +64,5 @@ lcm cmdc xint.cmfb 1e9
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
 
-.control
-set num_threads=1
-op
-let supply = v(vdd)
-set supply = "$&supply"
-
-* phi1: the lines settle to vcm through the hold switches
-alterparam rst_on=0
-alterparam int_on=0
-reset
-noise v(rx) vnin dec 20 10k 10g
-set hold_rx = "$&onoise_total"
-noise v(rxd) vnin dec 20 10k 10g
-set hold_rxd = "$&onoise_total"
-noise v(outp, outn) vnin dec 20 10k 10g
-set decide_out = "$&onoise_total"
-
-* phi2: the lines on the summing nodes
-alterparam rst_on=0
-alterparam int_on=1
-reset
-noise v(rx) vnin dec 20 10k 10g
-set int_rx = "$&onoise_total"
-noise v(rxd) vnin dec 20 10k 10g
-set int_rxd = "$&onoise_total"
-
-* reset: Cint shorted, the OTA in unity gain
-alterparam rst_on=1
-alterparam int_on=0
-reset
-noise v(outp, outn) vnin dec 20 10k 10g
-set reset_out = "$&onoise_total"
-
-* Charge per clock, then referred to the input through nint * vdd
-let crx = 2e-15 * (9.85 + 0.15)^2
-let crxd = 2e-15 * (7.6 + 0.15)^2
-let q2_clock = crx^2 * ($hold_rx^2 + $int_rx^2) + crxd^2 * ($hold_rxd^2 + $int_rxd^2)
-let q2_once = (150e-15)^2 * ($reset_out^2 + $decide_out^2)
-let input_ff = sqrt(8 * q2_clock + q2_once) / (8 * $supply) * 1e15
-let hold_rx_uv = $hold_rx * 1e6
-let int_rx_uv = $int_rx * 1e6
-let reset_out_uv = $reset_out * 1e6
-echo "hold_rx_uv = $&hold_rx_uv"
-echo "int_rx_uv = $&int_rx_uv"
-echo "reset_out_uv = $&reset_out_uv"
-echo "input_ff = $&input_ff"
-.endc
+.include $ROOT/benches/noise_measure.inc
 .end

@@ -1,0 +1,25 @@
+* Known answers for the noise measurements: each node is a resistor on a capacitor, so its noise
+* integrated over the band is sqrt(kT / C). The capacitors follow the configuration (rst_on, int_on)
+* as the bench's switches do, so each configuration reads its own node.
+
+.param vdd=1.8 rst_on=0 int_on=0
+.param c_hold_rx=100f c_int_rx=50f c_hold_rxd=80f c_int_rxd=40f c_decide=200f c_reset=25f
+.param hold={(1 - rst_on) * (1 - int_on)} integ={int_on * (1 - rst_on)}
+.param c_rx={hold * c_hold_rx + integ * c_int_rx + rst_on * 1p}
+.param c_rxd={hold * c_hold_rxd + integ * c_int_rxd + rst_on * 1p}
+.param c_out={hold * c_decide + integ * 1p + rst_on * c_reset}
+
+vdd vdd 0 {vdd}
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+rrx rx 0 100k
+crx rx 0 {c_rx}
+rrxd rxd 0 100k
+crxd rxd 0 {c_rxd}
+rop outp 0 100k
+cop outp 0 {c_out}
+ron outn 0 100k
+con outn 0 {c_out}
+
+.include ../../benches/noise_measure.inc
+.end

@@ -1,0 +1,48 @@
+import math
+
+import pytest
+
+from conftest import CASES, run_deck
+
+DECK = CASES / "noise_known.sp"
+KT = 1.380649e-23 * 300.15
+CRX = 2e-15 * (9.85 + 0.15) ** 2
+CRXD = 2e-15 * (7.6 + 0.15) ** 2
+CINT = 150e-15
+
+
+def expected(c_hold_rx=100e-15, c_int_rx=50e-15, c_hold_rxd=80e-15, c_int_rxd=40e-15,
+             c_decide=200e-15, c_reset=25e-15, vdd=1.8):
+    """Input-referred noise in fF from the kT/C of each node, as the bench combines them."""
+    q2_clock = CRX ** 2 * (KT / c_hold_rx + KT / c_int_rx) + CRXD ** 2 * (KT / c_hold_rxd + KT / c_int_rxd)
+    q2_once = CINT ** 2 * (2 * KT / c_reset + 2 * KT / c_decide)
+    return math.sqrt(8 * q2_clock + q2_once) / (8 * vdd) * 1e15
+
+
+def test_known_answers(tmp_path):
+    figures = run_deck(DECK, tmp_path)
+    assert figures["hold_rx_uv"] == pytest.approx(math.sqrt(KT / 100e-15) * 1e6, rel=0.01)
+    assert figures["int_rx_uv"] == pytest.approx(math.sqrt(KT / 50e-15) * 1e6, rel=0.01)
+    assert figures["reset_out_uv"] == pytest.approx(math.sqrt(2 * KT / 25e-15) * 1e6, rel=0.01)
+    assert figures["input_ff"] == pytest.approx(expected(), rel=0.01)
+
+
+def test_configurations_in_the_other_order(tmp_path):
+    params = {"c_hold_rx": "50f", "c_int_rx": "100f", "c_reset": "200f", "c_decide": "25f"}
+    figures = run_deck(DECK, tmp_path, params)
+    assert figures["hold_rx_uv"] == pytest.approx(math.sqrt(KT / 50e-15) * 1e6, rel=0.01)
+    assert figures["int_rx_uv"] == pytest.approx(math.sqrt(KT / 100e-15) * 1e6, rel=0.01)
+    assert figures["input_ff"] == pytest.approx(
+        expected(c_hold_rx=50e-15, c_int_rx=100e-15, c_reset=200e-15, c_decide=25e-15), rel=0.01)
+
+
+def test_supply_refers_the_charge(tmp_path):
+    figures = run_deck(DECK, tmp_path, {"vdd": 0.9})
+    assert figures["input_ff"] == pytest.approx(expected(vdd=0.9), rel=0.01)
+
+
+def test_missing_node_fails(tmp_path):
+    deck = tmp_path / "missing.sp"
+    deck.write_text(DECK.read_text().replace("rrxd rxd 0 100k\ncrxd rxd 0", "rrxd rxe 0 100k\ncrxd rxe 0"))
+    with pytest.raises(RuntimeError):
+        run_deck(deck, tmp_path)

@@ -29,12 +29,11 @@ keeps the integrator's own offset from ever flipping a class.
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn yet), simulated by
-`signoff run signoff/readout.toml` on 2026-12-22 over the corners tt (1.8 V, 27 C), ss (1.62 V,
--20 C, cap and res high) and ff (1.98 V, 85 C, cap and res low), except `icmfb_offset`, from
-`signoff sim signoff/readout.toml icmfb` the same day. That run ended in SIGNOFF FAIL only
-because `signoff/pending` was not yet written; every failing row is now listed there. Rows
-marked *project* are the project's own, from the design review.
+All figures are from the transistor schematics (no layout is drawn yet), from the
+`signoff run signoff/readout.toml` of `.ci/run` on a clean clone on 2026-12-22, which ended in
+SIGNOFF OPEN, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res high) and ff
+(1.98 V, 85 C, cap and res low). Every row not met is listed, with its reason, in
+`signoff/pending`. Rows marked *project* are the project's own, from the design review.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -62,8 +61,9 @@ At the slow corner the threshold is 1.137 fF and the offset on the 58 fF baselin
 (no mismatch), which leaves 0.861 fF of margin on a 2 fF pair (`classify.sp` at ss, same run).
 The two planted faults in `tests/faults/` were both caught by the rows they aim at.
 
-CI (`.ci/run` on a clean clone, 8 cores) takes CI_MINUTES minutes; the longest single ngspice
-run is the classify deck at nint = 15, tt: 95 s of CPU.
+`.ci/run` on a clean clone took 12 min 42 s on 8 cores (84 min of CPU), of which the signoff run
+was 12 min, faults included. The longest single ngspice run is the classify deck at nint = 15, tt:
+95 s of CPU, timed alone with /usr/bin/time.
 
 ## Use
 
@@ -77,7 +77,8 @@ make test     # the project's tests, then signoff run on every configuration in 
 ```
 
 `make demo` prints, for each pair (`base_ff`, `delta_ff`), the `code`, both raw reads (`read1`,
-`read2`), both reads' differential outputs (`vd1_mv`, `vd2_mv`) and the offset in fF.
+`read2`), both reads' differential outputs (`vd1_mv`, `vd2_mv`) and the offset in fF; the same
+run also holds the project rows' points at tt (nint = 4 and 15, and the four injection codes).
 
 ## signoff
 
