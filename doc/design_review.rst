@@ -57,7 +57,8 @@ marked *pending* name a part that is not built yet; they stand in ``signoff/pend
        include (1 - beta) * Cint.
      - minor
      - Open-loop gain of at least 1000 designed; GBW of at least 27 MHz.
-     - ``parasitic`` and ``classify``.
+     - ``parasitic`` (not met: the gain falls to about 280 at a 5 fF output swing, see
+       ``signoff/pending``), project row ``integrator_gain`` and ``classify``.
    * - DR-07
      - A two-flop synchroniser on the falling edge for ``start`` adds up to 1 us and breaks 11 us.
      - minor

@@ -3,14 +3,15 @@
 This is a transistor-level readout channel for a capacitive fingerprint sensor, on SKY130 at
 1.8 V. It reads one RX column and decides, for the pixels of two adjacent TX rows (A above B),
 whether row A couples more (ridge-first, code 10), less (valley-first, 01) or about the same
-(equal, 00). It resolves a 2 fF difference on any baseline from 0 to 58 fF.
+(equal, 00). It is designed to resolve a 2 fF difference on baselines from 0 to 58 fF, and is
+simulated at 0 and 58 fF.
 
 The two TX rows are stepped by VDD in opposite directions while the RX line sits at the virtual
 ground of a fully differential switched-capacitor integrator, so the pair's common coupling and the
 line's parasitic cancel and only VDD * (C_A - C_B) is integrated. After 8 clocks two StrongARM
 comparators test the output against ratiometric ladder thresholds at +-1 fF. Each pair is read
-twice with the TX polarity reversed; the two reads must agree for a ridge or valley code, which
-keeps the integrator's own offset from ever flipping a class.
+twice with the TX polarity reversed; the two reads must agree for a ridge or valley code, so the
+integrator's own offset cannot flip a class, only turn it into equal.
 
 ```
           tx_a  tx_b                                    +-------------+
@@ -61,8 +62,8 @@ At the slow corner the threshold is 1.137 fF and the offset on the 58 fF baselin
 (no mismatch), which leaves 0.861 fF of margin on a 2 fF pair (`classify.sp` at ss, same run).
 The two planted faults in `tests/faults/` were both caught by the rows they aim at.
 
-`.ci/run` on a clean clone took 12 min 42 s on 8 cores (84 min of CPU), of which the signoff run
-was 12 min, faults included. The longest single ngspice run is the classify deck at nint = 15, tt:
+`.ci/run` on a clean clone took 11 min 3 s on 8 cores (70 min of CPU), of which the signoff run
+was 11 min: 6.6 min for the rows and 4.4 min for the two planted faults. The longest single ngspice run is the classify deck at nint = 15, tt:
 95 s of CPU, timed alone with /usr/bin/time.
 
 ## Use
