@@ -32,17 +32,6 @@ xana clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd
 + tsel_off tsel_off tsel_off tsel_off tsel_off tsel_off tsel_off tsel_off
 + tx_a tx_b rx rxd qh ql outp outn cmpclk vdd vss rdo_analog
 
-* Array model: plain R and C for the sensor's lines
-ctxa tx_a 0 {ctx}
-ctxb tx_b 0 {ctx}
-cpa tx_a rx_far {c_a}
-cpb tx_b rx_far {c_b}
-cp1 rx_far 0 {cp / 2}
-rrx1 rx_far rx_mid 500
-cp2 rx_mid 0 {cp / 2}
-rrx2 rx_mid rx 500
-cd1 rxd_far 0 {cd / 2}
-rrxd1 rxd_far rxd_mid 500
-cd2 rxd_mid 0 {cd / 2}
-rrxd2 rxd_mid rxd 500
+* Array model
+.include $ROOT/benches/array_model.inc
 

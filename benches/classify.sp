@@ -39,18 +39,7 @@ ri1 i1_src inj1 1k
 ri0 i0_src inj0 1k
 
 * Array model
-ctxa tx_a 0 {ctx}
-ctxb tx_b 0 {ctx}
-cpa tx_a rx_far {c_a}
-cpb tx_b rx_far {c_b}
-cp1 rx_far 0 {cp / 2}
-rrx1 rx_far rx_mid 500
-cp2 rx_mid 0 {cp / 2}
-rrx2 rx_mid rx 500
-cd1 rxd_far 0 {cd / 2}
-rrxd1 rxd_far rxd_mid 500
-cd2 rxd_mid 0 {cd / 2}
-rrxd2 rxd_mid rxd 500
+.include $ROOT/benches/array_model.inc
 
 xdut clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 tx_a tx_b rx rxd
 + code1 code0 code11 code10 code21 code20 valid busy err vdd vss rdo_channel

@@ -9,6 +9,13 @@
 * Line loads: RX 121 fF + 116 fF of pixels, dummy 121 fF (kit MIM, 2 fF/um2 over (w + 0.15)^2)
 .param crx_w=9.85 crxd_w=7.6
 
+* The lines' and Cint's capacitance at the corner's MIM parameters, in fF, as nodes for the control
+* section, which refers the charge noise through them
+.param mim_dw={sw_cap_mim_dw * 1e6}
+vpcrx pcrx 0 {sw_cap_mim_ca * 1e15 * (crx_w + mim_dw) * (crx_w + mim_dw)}
+vpcrxd pcrxd 0 {sw_cap_mim_ca * 1e15 * (crxd_w + mim_dw) * (crxd_w + mim_dw)}
+vpcint pcint 0 {sw_cap_mim_ca * 1e15 * (8.5 + mim_dw) * (8.5 + mim_dw)}
+
 * Supplies
 vdd vdd 0 {vdd}
 vss vss 0 0

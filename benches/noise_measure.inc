@@ -5,6 +5,12 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let crx = v(pcrx) * 1e-15
+set crx = "$&crx"
+let crxd = v(pcrxd) * 1e-15
+set crxd = "$&crxd"
+let cint = v(pcint) * 1e-15
+set cint = "$&cint"
 
 * phi1: the lines settle to vcm through the hold switches
 alterparam rst_on=0
@@ -34,10 +40,8 @@ noise v(outp, outn) vnin dec 20 10k 10g
 set reset_out = "$&onoise_total"
 
 * Charge per clock, then referred to the input through nint * vdd
-let crx = 2e-15 * (9.85 + 0.15)^2
-let crxd = 2e-15 * (7.6 + 0.15)^2
-let q2_clock = crx^2 * ($hold_rx^2 + $int_rx^2) + crxd^2 * ($hold_rxd^2 + $int_rxd^2)
-let q2_once = (150e-15)^2 * ($reset_out^2 + $decide_out^2)
+let q2_clock = $crx^2 * ($hold_rx^2 + $int_rx^2) + $crxd^2 * ($hold_rxd^2 + $int_rxd^2)
+let q2_once = $cint^2 * ($reset_out^2 + $decide_out^2)
 let input_ff = sqrt(8 * q2_clock + q2_once) / (8 * $supply) * 1e15
 let hold_rx_uv = $hold_rx * 1e6
 let int_rx_uv = $int_rx * 1e6

@@ -12,10 +12,10 @@ CINT = 150e-15
 
 
 def expected(c_hold_rx=100e-15, c_int_rx=50e-15, c_hold_rxd=80e-15, c_int_rxd=40e-15,
-             c_decide=200e-15, c_reset=25e-15, vdd=1.8):
+             c_decide=200e-15, c_reset=25e-15, vdd=1.8, crx=CRX, crxd=CRXD, cint=CINT):
     """Input-referred noise in fF from the kT/C of each node, as the bench combines them."""
-    q2_clock = CRX ** 2 * (KT / c_hold_rx + KT / c_int_rx) + CRXD ** 2 * (KT / c_hold_rxd + KT / c_int_rxd)
-    q2_once = CINT ** 2 * (2 * KT / c_reset + 2 * KT / c_decide)
+    q2_clock = crx ** 2 * (KT / c_hold_rx + KT / c_int_rx) + crxd ** 2 * (KT / c_hold_rxd + KT / c_int_rxd)
+    q2_once = cint ** 2 * (2 * KT / c_reset + 2 * KT / c_decide)
     return math.sqrt(8 * q2_clock + q2_once) / (8 * vdd) * 1e15
 
 
@@ -39,6 +39,12 @@ def test_configurations_in_the_other_order(tmp_path):
 def test_supply_refers_the_charge(tmp_path):
     figures = run_deck(DECK, tmp_path, {"vdd": 0.9})
     assert figures["input_ff"] == pytest.approx(expected(vdd=0.9), rel=0.01)
+
+
+def test_corner_capacitances_refer_the_charge(tmp_path):
+    # Cint and the lines as at a cap-high corner: the charge follows the nodes, not fixed values
+    figures = run_deck(DECK, tmp_path, {"crx_ff": 228, "crxd_ff": 137, "cint_ff": 171})
+    assert figures["input_ff"] == pytest.approx(expected(crx=228e-15, crxd=137e-15, cint=171e-15), rel=0.01)
 
 
 def test_missing_node_fails(tmp_path):

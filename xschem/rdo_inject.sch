@@ -469,7 +469,7 @@ C {devices/lab_pin.sym} 920 1200 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1200 0 0 {name=CA model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1170 0 1 {name=l113 sig_type=std_logic lab=rx}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l114 sig_type=std_logic lab=platea}
-T {Cinj: kit minimum, 9.2 fF, 65 units give 2 fF} 1360 1240 0 0 0.2 0.2 {}
+T {Cinj: kit minimum, 9.2 fF; a step of 65 of the ladder's 300 units, 0.217 VDD, gives 2 fF VDD} 1360 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MNbP1 L=0.15 W=0.84
 nf=1
 mult=1

@@ -2,7 +2,7 @@
 * integrated over the band is sqrt(kT / C). The capacitors follow the configuration (rst_on, int_on)
 * as the bench's switches do, so each configuration reads its own node.
 
-.param vdd=1.8 rst_on=0 int_on=0
+.param vdd=1.8 rst_on=0 int_on=0 crx_ff=200 crxd_ff=120.125 cint_ff=150
 .param c_hold_rx=100f c_int_rx=50f c_hold_rxd=80f c_int_rxd=40f c_decide=200f c_reset=25f
 .param hold={(1 - rst_on) * (1 - int_on)} integ={int_on * (1 - rst_on)}
 .param c_rx={hold * c_hold_rx + integ * c_int_rx + rst_on * 1p}
@@ -10,6 +10,9 @@
 .param c_out={hold * c_decide + integ * 1p + rst_on * c_reset}
 
 vdd vdd 0 {vdd}
+vpcrx pcrx 0 {crx_ff}
+vpcrxd pcrxd 0 {crxd_ff}
+vpcint pcint 0 {cint_ff}
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
 rrx rx 0 100k
