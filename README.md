@@ -43,8 +43,8 @@ SIGNOFF OPEN, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res 
 | read_time: start to valid | at most 11 us | 10.742 us | all | schematic | met |
 | supply_current: average over a double read | at most 180 uA | 75.3 uA | tt | schematic | met |
 | parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 5.35% | ss | schematic | **missed**, pending |
-| noise: input-referred, 8 integrations | at most 0.1 fF | 0.026 fF | ff | schematic (.noise estimate) | met |
-| noise_stretch | at most 0.05 fF | 0.026 fF | ff | schematic (.noise estimate) | met (stretch) |
+| noise: input-referred, 8 integrations | at most 0.1 fF | 0.026 fF | ss | schematic (.noise estimate) | met |
+| noise_stretch | at most 0.05 fF | 0.026 fF | ss | schematic (.noise estimate) | met (stretch) |
 | dm_stability: differential loop phase margin | at least 60 deg | 72.2 deg | ff | schematic | met |
 | cm_stability: CMFB and input common-mode loops | at least 45 deg | 50.0 deg | ff | schematic | met |
 | bias_startup: 1 and 100 us ramps | at most 20 us | 0.58 us | ss | schematic | met |
@@ -62,8 +62,8 @@ At the slow corner the threshold is 1.137 fF and the offset on the 58 fF baselin
 (no mismatch), which leaves 0.861 fF of margin on a 2 fF pair (`classify.sp` at ss, same run).
 The two planted faults in `tests/faults/` were both caught by the rows they aim at.
 
-`.ci/run` on a clean clone took 11 min 3 s on 8 cores (70 min of CPU), of which the signoff run
-was 11 min: 6.6 min for the rows and 4.4 min for the two planted faults. The longest single ngspice run is the classify deck at nint = 15, tt:
+`.ci/run` on a clean clone took 10 min 33 s on 8 cores (69 min of CPU), of which the signoff run
+was 10.5 min: 6.6 min for the rows and 3.8 min for the two planted faults. The longest single ngspice run is the classify deck at nint = 15, tt:
 95 s of CPU, timed alone with /usr/bin/time.
 
 ## Use
