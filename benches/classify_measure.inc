@@ -41,7 +41,16 @@ let ff_per_volt = cint / (n * v(pvdd)[0])
 let signal_ff = (vd_read1 - vd_read2) / 2 * ff_per_volt
 let offset_ff = (vd_read1 + vd_read2) / 2 * ff_per_volt
 let threshold_ff = cint / 150
-let margin_ff = 2 - threshold_ff - abs(offset_ff)
+* Margin from the reads themselves: how far the weaker read lies beyond its threshold, in the
+* direction the pair must read, or how far the larger read stays inside for an equal pair
+let read1_ff = vd_read1 * ff_per_volt
+let read2_ff = vd_read2 * ff_per_volt
+let direction = (expect eq 2) - (expect eq 1)
+let beyond1 = direction * read1_ff
+let beyond2 = -direction * read2_ff
+let weaker = (beyond1 lt beyond2) * beyond1 + (beyond1 ge beyond2) * beyond2
+let larger = (abs(read1_ff) gt abs(read2_ff)) * abs(read1_ff) + (abs(read1_ff) le abs(read2_ff)) * abs(read2_ff)
+let margin_ff = (direction ne 0) * (weaker - threshold_ff) + (direction eq 0) * (threshold_ff - larger)
 let vd1_mv = vd_read1 * 1000
 let vd2_mv = vd_read2 * 1000
 echo "correct = $&correct"

@@ -1,10 +1,25 @@
-* Integrator loop stability: differential, output CMFB and input common-mode loops, reset and integrating
-* The switches are held in one phase from DC sources through 1 kOhm, with the CMFB on c2, so the
-* CMFB capacitors close the common-mode loop. The line loads are kit MIM capacitors: RX 121 fF + 116 fF
-* of pixels, dummy 121 fF.
+* Integrator loop stability from step responses through the cell's ports
+
+* Schedule (s). The supply ramps over 1 us and the reset clocks run from 1 us, as in a read;
+* reset ends at 3.75 us, the first p2 is held from 4 us and reset again from 6 us. Each step
+* has 450 ns to itself.
+.param t_p2=4u t_reset=6u gap=4n window=450n
+.param t_integrating_dm=4.5u t_integrating_icmfb=5u t_integrating_cmfb=5.5u
+.param t_reset_dm=6.5u t_reset_cmfb=7u t_reset_icmfb=7.5u
+.csparam t_integrating_dm={t_integrating_dm}
+.csparam t_integrating_icmfb={t_integrating_icmfb}
+.csparam t_integrating_cmfb={t_integrating_cmfb}
+.csparam t_reset_dm={t_reset_dm}
+.csparam t_reset_cmfb={t_reset_cmfb}
+.csparam t_reset_icmfb={t_reset_icmfb}
+.csparam window={window}
+
+* Step sizes: source steps (V) into kit MIM capacitors, each a few mV at the loop's output
+.param q_line=50m q_out=150m q_vcm=150m
 
 * Supplies
-vdd vdd 0 {vdd}
+vsup vdd_src 0 pwl(0 0 1u {vdd})
+rsup vdd_src vdd 1
 vss vss 0 0
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -14,88 +29,69 @@ rsel8 hi tsel8 1k
 rseloff lo tseloff 1k
 xladder tseloff tseloff tseloff tseloff tseloff tseloff tseloff tsel8
 + tseloff tseloff tseloff tseloff tseloff tseloff tseloff tseloff vcm thp thn vinjl vinjh vdd vss rdo_ladder
-* The 1 F capacitor sets the tap's AC voltage for the input common-mode loop and is open at DC.
-cvcmac vcm vcmac 1
-vvcmac vcmac 0 dc 0 ac 0
+xbias ibo ibi vdd vss rdo_bias
 
-* Switch states: rst_on selects reset, int_on selects p2
-.param rst_on=1 int_on=0
-vp1 p1_src 0 {vdd * (1 - int_on) * (1 - rst_on) + vdd * rst_on}
-vp1b p1b_src 0 {vdd - vdd * (1 - int_on) * (1 - rst_on) - vdd * rst_on}
-vp2 p2_src 0 {vdd * int_on * (1 - rst_on)}
-vp2b p2b_src 0 {vdd - vdd * int_on * (1 - rst_on)}
-vrst rst_src 0 {vdd * rst_on}
-vrstb rstb_src 0 {vdd * (1 - rst_on)}
+* Read phases
+vrst rst_src 0 pwl(0 0 1u {vdd} 3.75u {vdd} 3.752u 0 {t_reset + gap} 0 {t_reset + gap + 2n} {vdd})
+vrstb rstb_src 0 pwl(0 0 3.75u 0 3.752u {vdd} {t_reset + gap} {vdd} {t_reset + gap + 2n} 0)
+vp1 p1_src 0 pwl(0 0 1u {vdd} {t_p2} {vdd} {t_p2 + 2n} 0 {t_reset + gap} 0 {t_reset + gap + 2n} {vdd})
+vp1b p1b_src 0 pwl(0 0 {t_p2} 0 {t_p2 + 2n} {vdd} {t_reset + gap} {vdd} {t_reset + gap + 2n} 0)
+vp2 p2_src 0 pwl(0 0 {t_p2 + gap} 0 {t_p2 + gap + 2n} {vdd} {t_reset} {vdd} {t_reset + 2n} 0)
+vp2b p2b_src 0 pwl(0 0 1u {vdd} {t_p2 + gap} {vdd} {t_p2 + gap + 2n} 0 {t_reset} 0 {t_reset + 2n} {vdd})
 rp1 p1_src p1 1k
 rp1b p1b_src p1b 1k
 rp2 p2_src p2 1k
 rp2b p2b_src p2b 1k
 rrst rst_src rst 1k
 rrstb rstb_src rstb 1k
-rc1 lo c1 1k
-rc1b hi c1b 1k
-rc2 hi c2 1k
-rc2b lo c2b 1k
 
-* Cell under test: the input common-mode loop, from its reference
-xbias ibo ibi vdd vss rdo_bias
+* CMFB phases: c2 with the clock high, c1 with it low, for six clocks from 1 us. c2 then stays on
+* through both holds, where its capacitors give the CMFB loop its higher gain.
+vc1 c1_src 0 pulse(0 {vdd} {1.25u + gap} 2n 2n {246n - 2 * gap} 500n 6)
+vc1b c1b_src 0 pulse({vdd} 0 {1.25u + gap} 2n 2n {246n - 2 * gap} 500n 6)
+vc2 c2_src 0 pulse({vdd} 0 1.25u 2n 2n 248n 500n 6)
+vc2b c2b_src 0 pulse(0 {vdd} 1.25u 2n 2n 248n 500n 6)
+rc1 c1_src c1 1k
+rc1b c1b_src c1b 1k
+rc2 c2_src c2 1k
+rc2b c2b_src c2b 1k
+
+* Cell under test with its line loads: RX 121 fF + 116 fF of pixels, dummy 121 fF
 XCRX rx vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 XCRXD rxd vss sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 MF=1 m=1
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
+
 * Next stage: the two comparators, clock low as while integrating, and the wire to them
 rcmpclk lo cmpclk 1k
-xcmph outp outn thp thn cmpclk qh qhb vdd vss rdo_comparator
-xcmpl outn outp thp thn cmpclk ql qlb vdd vss rdo_comparator
+xcmph outp outn thp thn cmpclk p1 p1b qh qhb vdd vss rdo_comparator
+xcmpl outn outp thp thn cmpclk p1 p1b ql qlb vdd vss rdo_comparator
 cwp outp vss 40f
 cwn outn vss 40f
 
-* Operating point of the integrating configuration: the state just after reset.
-* An SC CMFB and the integrating capacitors hold charge, not a DC level, so 1 GH inductors
-* bridge each Cint, park the input common-mode loop and hold the CMFB node at its steady-state
-* equation. All three are open above a few hertz and leave the AC loops to the devices.
-lbp xint.sump outn 1e9
-lbn xint.sumn outp 1e9
-lpk xint.xicmfb.icm xint.xicmfb.x2 1e9
-bcm cmdc 0 v=v(xint.vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
-lcm cmdc xint.cmfb 1e9
+* Charge steps. Lines: opposite charges for the differential loop, then equal ones for the input
+* common-mode loop. Outputs: equal charges for the CMFB, opposite ones in reset, equal ones again.
+* VCM: the reference of the input common-mode loop in reset.
+vqrx qrx_src 0 pwl(0 0 {t_integrating_dm} 0 {t_integrating_dm + 2n} {q_line}
++ {t_integrating_icmfb} {q_line} {t_integrating_icmfb + 2n} {2 * q_line})
+vqrxd qrxd_src 0 pwl(0 0 {t_integrating_dm} 0 {t_integrating_dm + 2n} {-q_line}
++ {t_integrating_icmfb} {-q_line} {t_integrating_icmfb + 2n} 0)
+vqop qop_src 0 pwl(0 0 {t_integrating_cmfb} 0 {t_integrating_cmfb + 2n} {q_out}
++ {t_reset_dm} {q_out} {t_reset_dm + 2n} {2 * q_out} {t_reset_cmfb} {2 * q_out} {t_reset_cmfb + 2n} {3 * q_out})
+vqon qon_src 0 pwl(0 0 {t_integrating_cmfb} 0 {t_integrating_cmfb + 2n} {q_out}
++ {t_reset_dm} {q_out} {t_reset_dm + 2n} 0 {t_reset_cmfb} 0 {t_reset_cmfb + 2n} {q_out})
+vqcm qcm_src 0 pwl(0 0 {t_reset_icmfb} 0 {t_reset_icmfb + 2n} {q_vcm})
+rqrx qrx_src qrx 1k
+rqrxd qrxd_src qrxd 1k
+rqop qop_src qop 1k
+rqon qon_src qon 1k
+rqcm qcm_src qcm 1k
+XCQRX rx qrx sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+XCQRXD rxd qrxd sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+XCQOP outp qop sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+XCQON outn qon sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+XCQCM vcm qcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 
-* The same core built from its leaves, with each loop broken at an OTA gate by 1 GH and 1 F.
-* The cell's own nets cannot be split from outside, so the differential and CMFB loops are measured here.
-xbias2 ibo2 ibi2 vdd vss rdo_bias
-XCRX2 rx2 vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
-XCRXD2 rxd2 vss sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 MF=1 m=1
-xsw rx2 sump vcm p1 p1b p2 p2b vdd vss rdo_inswitch
-xswd rxd2 sumn vcm p1 p1b p2 p2b vdd vss rdo_inswitch
-xota gp gn op on gcm vbref ibo2 vdd vss rdo_ota
-xcmfb op on vcm vbref cmfb c1 c1b c2 c2b vdd vss rdo_cmfb
-xicm sump sumn vcm ibi2 rst rstb vdd vss rdo_icmfb
-XCINTP sump on sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
-XCINTN sumn op sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
-XMRPN sump rst on vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XMRPP sump rstb on vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XMRNN sumn rst op vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XMRNP sumn rstb op vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-* Next stage: the two comparators, clock low as while integrating, and the wire to them
-xcmph2 op on thp thn cmpclk qh2 qhb2 vdd vss rdo_comparator
-xcmpl2 on op thp thn cmpclk ql2 qlb2 vdd vss rdo_comparator
-cwp2 op vss 40f
-cwn2 on vss 40f
-lbp2 sump on 1e9
-lbn2 sumn op 1e9
-lpk2 xicm.icm xicm.x2 1e9
-bcm2 cmdc2 0 v=v(vbref) + (v(op) + v(on)) / 2 - v(vcm)
-lcm2 cmdc2 cmfb 1e9
-
-* Loop breaks
-lgp sump gp 1e9
-lgn sumn gn 1e9
-cgp gp injp 1
-cgn gn injn 1
-vinjp injp 0 dc 0 ac 0
-vinjn injn 0 dc 0 ac 0
-lgc cmfb gcm 1e9
-cgc gcm injc 1
-vinjc injc 0 dc 0 ac 0
+.tran 0.5n {t_reset_icmfb + window + 10n}
 
 .include $ROOT/benches/loop_measure.inc
 .end

@@ -1,109 +1,157 @@
 * Measurements of the loop bench: phase margins of the differential, output CMFB and input
-* common-mode loops in the reset, integrating and hold configurations, and the worst of each group
+* common-mode loops from their step responses, in the integrating and reset configurations
 .control
 set num_threads=1
-save all
+save v(outp) v(outn) v(vcm) v(xint.xicmfb.icm)
+run
 
-* Reset configuration
-alterparam rst_on=1
-alterparam int_on=0
-reset
-alter @vinjp[acmag]=0.5
-alter @vinjn[acmag]=0.5
-alter @vinjn[acphase]=180
-ac dec 40 1k 3g
-let loop_rdm = -(v(sump) - v(sumn)) / (v(gp) - v(gn))
-let phase_rdm = cph(loop_rdm)
-meas ac fc_rdm when vdb(loop_rdm)=0 fall=1
-meas ac ph_rdm find phase_rdm when vdb(loop_rdm)=0 fall=1
-let pm_rdm = 180 + ph_rdm * 180 / pi
-set pm_rdm = "$&pm_rdm"
+* The damping comes from the ringing's decrement: the slope's first lobe against the step over its
+* largest lobe with the step. For a second-order loop this ratio equals the step's overshoot,
+* exp(-pi zeta / sqrt(1 - zeta^2)), and neither the 2 ns edge, a slow tail nor the final value
+* changes it. The margin printed is that of the second-order loop with this damping,
+* PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), an estimate for the real loop.
+* A decrement below 0.5% is not resolved and reads as 0.5%, so a loop without ringing prints
+* that bound, 72.2 deg.
+let floor = 0.005
+let least = 1e-4
 
-alter @vinjp[acmag]=0
-alter @vinjn[acmag]=0
-alter @vinjc[acmag]=1
-ac dec 40 1k 3g
-let loop_rcm = -v(cmfb) / v(gcm)
-let phase_rcm = cph(loop_rcm)
-meas ac fc_rcm when vdb(loop_rcm)=0 fall=1
-meas ac ph_rcm find phase_rcm when vdb(loop_rcm)=0 fall=1
-let pm_rcm = 180 + ph_rcm * 180 / pi
-set pm_rcm = "$&pm_rcm"
+let resp_integrating_dm = v(outp) - v(outn)
+let resp_integrating_icmfb = v(xint.xicmfb.icm)
+let resp_integrating_cmfb = (v(outp) + v(outn)) / 2
+let resp_reset_dm = v(outp) - v(outn)
+let resp_reset_cmfb = (v(outp) + v(outn)) / 2
 
-* Integrating configuration
-alterparam rst_on=0
-alterparam int_on=1
-reset
-alter @vinjc[acmag]=0
-alter @vinjp[acmag]=0.5
-alter @vinjn[acmag]=0.5
-alter @vinjn[acphase]=180
-ac dec 40 1k 3g
-let loop_idm = -(v(sump) - v(sumn)) / (v(gp) - v(gn))
-let phase_idm = cph(loop_idm)
-meas ac fc_idm when vdb(loop_idm)=0 fall=1
-meas ac ph_idm find phase_idm when vdb(loop_idm)=0 fall=1
-let pm_idm = 180 + ph_idm * 180 / pi
-set pm_idm = "$&pm_idm"
+* Steps into the lines: the loop's output moves to a new value, which sets the step's sign. The
+* largest lobe is looked for once the output has made a tenth of its move, past any feedthrough.
+foreach loop integrating_dm integrating_icmfb
+  let w = resp_$loop
+  let t_start = t_$loop
+  let t_before = t_start - 20e-9
+  let t_stop = t_start + window
+  let t_tail = t_stop - 20e-9
+  meas tran last_$loop find w at=$&t_stop
+  meas tran base_$loop avg w from=$&t_before to=$&t_start
+  meas tran final_$loop avg w from=$&t_tail to=$&t_stop
+  let sign_$loop = 1
+  if final_$loop lt base_$loop
+    let sign_$loop = -1
+  end
+  let moved = sign_$loop * (w - base_$loop)
+  let tenth = 0.1 * sign_$loop * (final_$loop - base_$loop)
+  meas tran check_$loop when moved=$&least cross=1 from=$&t_before to=$&t_stop
+  meas tran t_search_$loop when moved=$&tenth cross=1 from=$&t_before to=$&t_stop
+end
 
-alter @vinjp[acmag]=0
-alter @vinjn[acmag]=0
-alter @vinjc[acmag]=1
-ac dec 40 1k 3g
-let loop_icm = -v(cmfb) / v(gcm)
-let phase_icm = cph(loop_icm)
-meas ac fc_icm when vdb(loop_icm)=0 fall=1
-meas ac ph_icm find phase_icm when vdb(loop_icm)=0 fall=1
-let pm_icm = 180 + ph_icm * 180 / pi
-set pm_icm = "$&pm_icm"
+* Steps into the outputs: the loop removes the charge, and the slope that matters runs against
+* the jump
+foreach loop integrating_cmfb reset_dm reset_cmfb
+  let w = resp_$loop
+  let t_start = t_$loop
+  let t_before = t_start - 20e-9
+  let t_stop = t_start + window
+  meas tran last_$loop find w at=$&t_stop
+  meas tran base_$loop avg w from=$&t_before to=$&t_start
+  meas tran high_$loop max w from=$&t_start to=$&t_stop
+  meas tran low_$loop min w from=$&t_start to=$&t_stop
+  let sign_$loop = -1
+  if high_$loop - base_$loop lt base_$loop - low_$loop
+    let sign_$loop = 1
+  end
+  let moved = sign_$loop * (w - base_$loop) + least
+  meas tran check_$loop when moved=0 cross=2 from=$&t_before to=$&t_stop
+  let t_search_$loop = t_start
+end
 
-* Input common-mode loop of the cell, from its reference.
-* The loop amplifies (summing-node mean - vcm), so the mean follows vcm as H = T / (1 + T) and T = H / (1 - H).
-alter @vinjc[acmag]=0
-alter @vvcmac[acmag]=1
-ac dec 40 1k 3g
-let follow_int = (v(xint.sump) + v(xint.sumn)) / 2 / v(vcm)
-let loop_iin = follow_int / (1 - follow_int)
-let phase_iin = cph(loop_iin)
-meas ac fc_iin when vdb(loop_iin)=0 fall=1
-meas ac ph_iin find phase_iin when vdb(loop_iin)=0 fall=1
-let pm_iin = 180 + ph_iin * 180 / pi
-set pm_iin = "$&pm_iin"
+* Decrements
+foreach loop integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cmfb
+  let t_search = t_search_$loop
+  let t_stop = t_$loop + window
+  let slope_$loop = sign_$loop * deriv(resp_$loop)
+  meas tran main_$loop max slope_$loop from=$&t_search to=$&t_stop
+  meas tran t_main_$loop max_at slope_$loop from=$&t_search to=$&t_stop
+  let t_main = t_main_$loop
+  meas tran back_$loop min slope_$loop from=$&t_main to=$&t_stop
+  let decrement_$loop = -back_$loop / main_$loop
+end
+set loops = ( integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cmfb )
 
-* Hold configuration (p1): the lines leave the summing nodes
-alterparam rst_on=0
-alterparam int_on=0
-reset
-alter @vvcmac[acmag]=1
-ac dec 40 1k 3g
-let follow_hold = (v(xint.sump) + v(xint.sumn)) / 2 / v(vcm)
-let loop_ihd = follow_hold / (1 - follow_hold)
-let phase_ihd = cph(loop_ihd)
-meas ac fc_ihd when vdb(loop_ihd)=0 fall=1
-meas ac ph_ihd find phase_ihd when vdb(loop_ihd)=0 fall=1
-let pm_ihd = 180 + ph_ihd * 180 / pi
-set pm_ihd = "$&pm_ihd"
+* Step into VCM in reset. The ladder shares VCM's charge with its threshold capacitors within
+* about 10 ns and then lets it decay, so the input common-mode loop is read against VCM itself,
+* from 10 ns after the edge, and its decrement is taken one lobe later, once VCM's fast part has
+* gone. Dividing by VCM stretches the ringing by VCM's own decay between the two lobes, which the
+* decrement gives back. The loop auto-zeroes in reset, so it must follow VCM; one that does not
+* has no margin to print, and the common-mode figure is then left out so that its row fails.
+let t_start = t_reset_icmfb
+let t_before = t_start - 20e-9
+let t_stop = t_start + window
+let t_tail = t_stop - 20e-9
+let t_ratio = t_start + 5e-9
+let t_search = t_start + 10e-9
+meas tran last_reset_icmfb find v(vcm) at=$&t_stop
+meas tran vcm_base avg v(vcm) from=$&t_before to=$&t_start
+meas tran icm_base avg v(xint.xicmfb.icm) from=$&t_before to=$&t_start
+let vcm_moved = v(vcm) - vcm_base
+let resp_reset_icmfb = (v(xint.xicmfb.icm) - icm_base) / (vcm_moved + (time lt t_ratio))
+meas tran check_reset_icmfb when vcm_moved=$&least cross=1 from=$&t_before to=$&t_stop
+meas tran final_reset_icmfb avg resp_reset_icmfb from=$&t_tail to=$&t_stop
+let follows = final_reset_icmfb gt 0.5
+if follows
+  let slope_reset_icmfb = deriv(resp_reset_icmfb)
+  meas tran main_reset_icmfb max slope_reset_icmfb from=$&t_search to=$&t_stop
+  meas tran t_main_reset_icmfb max_at slope_reset_icmfb from=$&t_search to=$&t_stop
+  let t_main = t_main_reset_icmfb
+  meas tran back_reset_icmfb min slope_reset_icmfb from=$&t_main to=$&t_stop
+  meas tran t_back_reset_icmfb min_at slope_reset_icmfb from=$&t_main to=$&t_stop
+  let t_back = t_back_reset_icmfb
+  meas tran next_reset_icmfb max slope_reset_icmfb from=$&t_back to=$&t_stop
+  meas tran t_next_reset_icmfb max_at slope_reset_icmfb from=$&t_back to=$&t_stop
+  meas tran vcm_back find vcm_moved at=$&t_back
+  let t_next = t_next_reset_icmfb
+  meas tran vcm_next find vcm_moved at=$&t_next
+  let decrement_reset_icmfb = -next_reset_icmfb / back_reset_icmfb * vcm_next / vcm_back
+  set loops = ( $loops reset_icmfb )
+else
+  echo "reset_icmfb: icm does not follow VCM in reset"
+end
 
-echo "reset_dm_pm_deg = $pm_rdm"
-echo "integrating_dm_pm_deg = $pm_idm"
-echo "reset_cmfb_pm_deg = $pm_rcm"
-echo "integrating_cmfb_pm_deg = $pm_icm"
-echo "integrating_icmfb_pm_deg = $pm_iin"
-echo "hold_icmfb_pm_deg = $pm_ihd"
+* Margins
+foreach loop $loops
+  if decrement_$loop lt floor
+    echo "$loop: no ringing resolved, bound printed"
+    let decrement_$loop = floor
+  end
+  let log_decrement_$loop = ln(decrement_$loop)
+  let zeta_$loop = -log_decrement_$loop / sqrt(pi ^ 2 + log_decrement_$loop ^ 2)
+  if check_$loop gt t_$loop
+    let pm_$loop = 180 / pi * atan(2 * zeta_$loop / sqrt(sqrt(1 + 4 * zeta_$loop ^ 4) - 2 * zeta_$loop ^ 2))
+  end
+end
+
+echo "integrating_dm_pm_deg = $&pm_integrating_dm"
+echo "reset_dm_pm_deg = $&pm_reset_dm"
+echo "integrating_cmfb_pm_deg = $&pm_integrating_cmfb"
+echo "reset_cmfb_pm_deg = $&pm_reset_cmfb"
+echo "integrating_icmfb_pm_deg = $&pm_integrating_icmfb"
+if follows
+  echo "reset_icmfb_pm_deg = $&pm_reset_icmfb"
+end
 
 * Worst of each group
-let dm_pm = $pm_rdm
-let other = $pm_idm
-if other < dm_pm
-  let dm_pm = other
+let dm_pm = pm_integrating_dm
+if pm_reset_dm lt dm_pm
+  let dm_pm = pm_reset_dm
 end
-let cm_pm = $pm_rcm
-foreach margin $pm_icm $pm_iin $pm_ihd
-  let other = $margin
-  if other < cm_pm
-    let cm_pm = other
+let cm_pm = pm_integrating_cmfb
+foreach margin pm_reset_cmfb pm_integrating_icmfb
+  if $margin lt cm_pm
+    let cm_pm = $margin
   end
 end
 echo "dm_pm_deg = $&dm_pm"
-echo "cm_pm_deg = $&cm_pm"
+if follows
+  if pm_reset_icmfb lt cm_pm
+    let cm_pm = pm_reset_icmfb
+  end
+  echo "cm_pm_deg = $&cm_pm"
+end
 .endc

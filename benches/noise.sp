@@ -2,7 +2,8 @@
 * This is an estimate from .noise, because ngspice has no periodic noise analysis. Each configuration is
 * held static, and the noise integrated from 10 kHz to 10 GHz is taken as the sampled variance:
 * each phi1 leaves the line's kT/C and each phi2 the summing node's noise on the RX and dummy lines
-* (8 times), and the reset and the decision each leave one sample on the outputs.
+* (8 times), and the reset and the decision each leave one sample. The reset's sample sits on the
+* offset-storage and the input common-mode loop's capacitors, so it acts as an offset for the whole read.
 
 .options sparse
 
@@ -54,16 +55,21 @@ XCRXD rxd vss sky130_fd_pr__cap_mim_m3_1 W={crxd_w} L={crxd_w} MF=1 m=1
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
 * Next stage: the two comparators, clock low as while integrating, and the wire to them
 rcmpclk lo cmpclk 1k
-xcmph outp outn thp thn cmpclk qh qhb vdd vss rdo_comparator
-xcmpl outn outp thp thn cmpclk ql qlb vdd vss rdo_comparator
+xcmph outp outn thp thn cmpclk p1 p1b qh qhb vdd vss rdo_comparator
+xcmpl outn outp thp thn cmpclk p1 p1b ql qlb vdd vss rdo_comparator
 cwp outp vss 40f
 cwn outn vss 40f
 
-* Operating point: the state just after reset. 1 GH inductors bridge each Cint, park the input
-* common-mode loop and hold the CMFB node at its steady-state equation; they are open in the band.
-lbp xint.sump outn 1e9
-lbn xint.sumn outp 1e9
-lpk xint.xicmfb.icm xint.xicmfb.x2 1e9
+* Operating point: the state just after reset. 1 GH inductors hold the summing nodes at VCM, each
+* OTA gate at its reset output, the input common-mode loop's stored nodes at their reset levels and
+* the CMFB node at its steady-state equation; they are open in the band.
+lsp xint.sump vcm 1e9
+lsn xint.sumn vcm 1e9
+lgp xint.gp outn 1e9
+lgn xint.gn outp 1e9
+lms xint.xicmfb.ms xint.xicmfb.icm 1e9
+lmr xint.xicmfb.mr vcm 1e9
+lkx xint.xicmfb.kx xint.xicmfb.icm 1e9
 bcm cmdc 0 v=v(xint.vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
 lcm cmdc xint.cmfb 1e9
 

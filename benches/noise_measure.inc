@@ -32,22 +32,30 @@ set int_rx = "$&onoise_total"
 noise v(rxd) vnin dec 20 10k 10g
 set int_rxd = "$&onoise_total"
 
-* reset: Cint shorted, the OTA in unity gain
+* reset: OTA in unity gain on its offset-storage capacitors, input common-mode loop on its own
 alterparam rst_on=1
 alterparam int_on=0
 reset
 noise v(outp, outn) vnin dec 20 10k 10g
 set reset_out = "$&onoise_total"
+noise v(xint.xicmfb.ms, xint.xicmfb.mr) vnin dec 20 10k 10g
+set reset_icm = "$&onoise_total"
 
-* Charge per clock, then referred to the input through nint * vdd
+* Charge per clock, then referred to the input through nint * vdd. The reset output is the gates'
+* sample too, which leaves each line (crx + crxd) / 2 of offset charge a clock; both add in full.
+* The loop's sample moves the summing nodes' mean, which the lines' difference turns into charge.
 let q2_clock = $crx^2 * ($hold_rx^2 + $int_rx^2) + $crxd^2 * ($hold_rxd^2 + $int_rxd^2)
-let q2_once = $cint^2 * ($reset_out^2 + $decide_out^2)
+let q_reset = ($cint + 8 * ($crx + $crxd) / 2) * $reset_out
+let q_icm = 8 * ($crx - $crxd) * $reset_icm
+let q2_once = q_reset^2 + q_icm^2 + $cint^2 * $decide_out^2
 let input_ff = sqrt(8 * q2_clock + q2_once) / (8 * $supply) * 1e15
 let hold_rx_uv = $hold_rx * 1e6
 let int_rx_uv = $int_rx * 1e6
 let reset_out_uv = $reset_out * 1e6
+let reset_icm_uv = $reset_icm * 1e6
 echo "hold_rx_uv = $&hold_rx_uv"
 echo "int_rx_uv = $&int_rx_uv"
 echo "reset_out_uv = $&reset_out_uv"
+echo "reset_icm_uv = $&reset_icm_uv"
 echo "input_ff = $&input_ff"
 .endc

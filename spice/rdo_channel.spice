@@ -54,9 +54,9 @@ xinject rx rxd stp pol inj_rx inj_rxd vinjl vinjh vdd vss rdo_inject
 * Integrator core
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
 
-* Comparators: H fires above +Vth, L below -Vth
-xcmph outp outn thp thn cmpclk qh qhb vdd vss rdo_comparator
-xcmpl outn outp thp thn cmpclk ql qlb vdd vss rdo_comparator
+* Comparators: H fires above +Vth, L below -Vth; their inputs track the outputs in phi1 only
+xcmph outp outn thp thn cmpclk p1 p1b qh qhb vdd vss rdo_comparator
+xcmpl outn outp thp thn cmpclk p1 p1b ql qlb vdd vss rdo_comparator
 
 * Wire loads
 cw_ibo ibo vss {cw_bias}

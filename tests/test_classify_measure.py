@@ -18,7 +18,8 @@ def test_known_answers(tmp_path):
     assert figures["signal_ff"] == pytest.approx(1.8229, abs=0.002)
     assert figures["offset_ff"] == pytest.approx(0.2604, abs=0.002)
     assert figures["threshold_ff"] == pytest.approx(1.0, abs=1e-6)
-    assert figures["margin_ff"] == pytest.approx(0.7396, abs=0.002)
+    # reads of 2.0833 and -1.5625 fF: the weaker lies 0.5625 fF beyond the 1 fF threshold
+    assert figures["margin_ff"] == pytest.approx(0.5625, abs=0.002)
 
 
 def test_reads_in_the_other_order(tmp_path):
@@ -30,7 +31,29 @@ def test_reads_in_the_other_order(tmp_path):
 def test_negative_offset_margin(tmp_path):
     figures = run_deck(DECK, tmp_path, {"vd1": 0.15, "vd2": -0.2})
     assert figures["offset_ff"] == pytest.approx(-0.2604, abs=0.002)
-    assert figures["margin_ff"] == pytest.approx(0.7396, abs=0.002)
+    assert figures["margin_ff"] == pytest.approx(0.5625, abs=0.002)
+
+
+def test_margin_follows_a_short_signal(tmp_path):
+    # A pair that reads 1.2 fF each way leaves 0.2 fF, whatever the difference it was meant to be
+    figures = run_deck(DECK, tmp_path, {"vd1": 0.1152, "vd2": -0.1152})
+    assert figures["margin_ff"] == pytest.approx(0.2, abs=0.002)
+
+
+def test_margin_of_a_valley_pair(tmp_path):
+    figures = run_deck(DECK, tmp_path, {"delta_ff": -2, "code_out": 1, "vd1": -0.15, "vd2": 0.2})
+    assert figures["margin_ff"] == pytest.approx(0.5625, abs=0.002)
+
+
+def test_margin_of_an_equal_pair(tmp_path):
+    # Equal pair: the larger read, 0.3125 fF, stays 0.6875 fF inside the threshold
+    figures = run_deck(DECK, tmp_path, {"delta_ff": 0, "code_out": 0, "vd1": 0.03, "vd2": -0.01})
+    assert figures["margin_ff"] == pytest.approx(0.6875, abs=0.002)
+
+
+def test_misread_pair_has_negative_margin(tmp_path):
+    figures = run_deck(DECK, tmp_path, {"vd1": 0.2, "vd2": 0.05})
+    assert figures["margin_ff"] < -1
 
 
 @pytest.mark.parametrize("delta, code, correct", [

@@ -5,40 +5,90 @@ import pytest
 from conftest import CASES, run_deck
 
 DECK = CASES / "loop_known.sp"
-FP1, FP2 = 10e3, 10e6
+LOOPS = {"integrating_dm": "z_idm", "integrating_icmfb": "z_iin", "integrating_cmfb": "z_icm",
+         "reset_dm": "z_rdm", "reset_cmfb": "z_rcm", "reset_icmfb": "z_rin"}
+DEFAULTS = {"z_idm": 0.5, "z_iin": 0.4, "z_icm": 0.6, "z_rdm": 0.35, "z_rcm": 0.7, "z_rin": 0.45}
 
 
-def margin(gain):
-    """Phase margin of A / ((1 + s / w1) (1 + s / w2)), from its 0 dB crossing."""
-    lo, hi = 1.0, 1e10
-    for _ in range(200):
-        f = math.sqrt(lo * hi)
-        mag = gain / math.sqrt((1 + (f / FP1) ** 2) * (1 + (f / FP2) ** 2))
-        lo, hi = (f, hi) if mag > 1 else (lo, f)
-    return 180 - math.degrees(math.atan(f / FP1) + math.atan(f / FP2))
+def margin(zeta):
+    """Phase margin of the second-order loop whose closed loop has damping zeta."""
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
 
 
-GAINS = {"a_rdm": 100, "a_idm": 300, "a_rcm": 50, "a_icm": 80, "a_iin": 40, "a_ihd": 60}
+def damping(overshoot):
+    log = math.log(overshoot)
+    return -log / math.sqrt(math.pi**2 + log**2)
 
 
-def test_known_answers(tmp_path):
-    figures = run_deck(DECK, tmp_path)
-    assert figures["reset_dm_pm_deg"] == pytest.approx(margin(100), abs=0.3)
-    assert figures["integrating_dm_pm_deg"] == pytest.approx(margin(300), abs=0.3)
-    assert figures["reset_cmfb_pm_deg"] == pytest.approx(margin(50), abs=0.3)
-    assert figures["integrating_cmfb_pm_deg"] == pytest.approx(margin(80), abs=0.3)
-    assert figures["integrating_icmfb_pm_deg"] == pytest.approx(margin(40), abs=0.3)
-    assert figures["hold_icmfb_pm_deg"] == pytest.approx(margin(60), abs=0.3)
-    assert figures["dm_pm_deg"] == pytest.approx(margin(300), abs=0.3)
-    assert figures["cm_pm_deg"] == pytest.approx(margin(80), abs=0.3)
+BOUND = margin(damping(0.005))
 
 
-def test_worst_in_the_other_order(tmp_path):
-    figures = run_deck(DECK, tmp_path, {"a_rdm": 300, "a_idm": 100, "a_rcm": 2000, "a_ihd": 20})
-    assert figures["dm_pm_deg"] == pytest.approx(margin(300), abs=0.3)
-    assert figures["cm_pm_deg"] == pytest.approx(margin(2000), abs=0.3)
+def check_margins(figures, dampings):
+    for loop, name in LOOPS.items():
+        assert figures[f"{loop}_pm_deg"] == pytest.approx(margin(dampings[name]), abs=1.0), loop
+    dm = min(margin(dampings[name]) for name in ("z_idm", "z_rdm"))
+    cm = min(margin(dampings[name]) for name in ("z_iin", "z_icm", "z_rcm", "z_rin"))
+    assert figures["dm_pm_deg"] == pytest.approx(dm, abs=1.0)
+    assert figures["cm_pm_deg"] == pytest.approx(cm, abs=1.0)
 
 
-def test_loop_that_never_crosses_fails(tmp_path):
+def test_known_margins(tmp_path):
+    check_margins(run_deck(DECK, tmp_path), DEFAULTS)
+
+
+def test_other_dampings(tmp_path):
+    dampings = {"z_idm": 0.25, "z_iin": 0.7, "z_icm": 0.3, "z_rdm": 0.55, "z_rcm": 0.2, "z_rin": 0.6}
+    check_margins(run_deck(DECK, tmp_path, dampings), dampings)
+
+
+@pytest.mark.parametrize("worst", ["z_idm", "z_rdm"])
+def test_worst_differential_loop(tmp_path, worst):
+    dampings = dict(DEFAULTS, z_idm=0.6, z_rdm=0.6)
+    dampings[worst] = 0.3
+    figures = run_deck(DECK, tmp_path, dampings)
+    assert figures["dm_pm_deg"] == pytest.approx(margin(0.3), abs=1.0)
+
+
+@pytest.mark.parametrize("worst", ["z_iin", "z_icm", "z_rcm", "z_rin"])
+def test_worst_common_mode_loop(tmp_path, worst):
+    dampings = dict(DEFAULTS, z_iin=0.65, z_icm=0.65, z_rcm=0.65, z_rin=0.65)
+    dampings[worst] = 0.3
+    figures = run_deck(DECK, tmp_path, dampings)
+    assert figures["cm_pm_deg"] == pytest.approx(margin(0.3), abs=1.0)
+
+
+def test_no_ringing_prints_the_bound(tmp_path):
+    figures = run_deck(DECK, tmp_path, {"z_idm": 1.3, "z_rcm": 1.3})
+    assert figures["integrating_dm_pm_deg"] == pytest.approx(BOUND, abs=0.01)
+    assert figures["reset_cmfb_pm_deg"] == pytest.approx(BOUND, abs=0.01)
+    assert figures["dm_pm_deg"] == pytest.approx(margin(0.35), abs=1.0)
+
+
+def test_reset_loop_that_does_not_follow_leaves_no_common_mode_figure(tmp_path):
+    # A loop parked or dead in reset has no margin: the common-mode figure is left out, so its row fails
+    figures = run_deck(DECK, tmp_path, {"g_rin": -0.3, "z_rin": 0.2})
+    assert "reset_icmfb_pm_deg" not in figures
+    assert "cm_pm_deg" not in figures
+    assert figures["dm_pm_deg"] > 0
+
+
+def test_flat_response_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        run_deck(DECK, tmp_path, {"a_iin": 0.5})
+        run_deck(DECK, tmp_path, {"a_idm": 0})
+
+
+def test_charge_left_on_the_outputs_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_deck(DECK, tmp_path, {"z_rcm": 60})
+
+
+def test_missing_node_fails(tmp_path):
+    deck = tmp_path / "loop_no_icm.sp"
+    deck.write_text(DECK.read_text().replace("bicm icm 0", "bicm icm_other 0"))
+    with pytest.raises(RuntimeError):
+        run_deck(deck, tmp_path)
+
+
+def test_short_run_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_deck(DECK, tmp_path, {"tstop": "3.2u"})

@@ -12,10 +12,12 @@ CINT = 150e-15
 
 
 def expected(c_hold_rx=100e-15, c_int_rx=50e-15, c_hold_rxd=80e-15, c_int_rxd=40e-15,
-             c_decide=200e-15, c_reset=25e-15, vdd=1.8, crx=CRX, crxd=CRXD, cint=CINT):
+             c_decide=200e-15, c_reset=25e-15, c_icm=400e-15, vdd=1.8, crx=CRX, crxd=CRXD, cint=CINT):
     """Input-referred noise in fF from the kT/C of each node, as the bench combines them."""
     q2_clock = crx ** 2 * (KT / c_hold_rx + KT / c_int_rx) + crxd ** 2 * (KT / c_hold_rxd + KT / c_int_rxd)
-    q2_once = cint ** 2 * (2 * KT / c_reset + 2 * KT / c_decide)
+    q_reset = (cint + 8 * (crx + crxd) / 2) * math.sqrt(2 * KT / c_reset)
+    q_icm = 8 * (crx - crxd) * math.sqrt(2 * KT / c_icm)
+    q2_once = q_reset ** 2 + q_icm ** 2 + cint ** 2 * 2 * KT / c_decide
     return math.sqrt(8 * q2_clock + q2_once) / (8 * vdd) * 1e15
 
 
@@ -24,6 +26,7 @@ def test_known_answers(tmp_path):
     assert figures["hold_rx_uv"] == pytest.approx(math.sqrt(KT / 100e-15) * 1e6, rel=0.01)
     assert figures["int_rx_uv"] == pytest.approx(math.sqrt(KT / 50e-15) * 1e6, rel=0.01)
     assert figures["reset_out_uv"] == pytest.approx(math.sqrt(2 * KT / 25e-15) * 1e6, rel=0.01)
+    assert figures["reset_icm_uv"] == pytest.approx(math.sqrt(2 * KT / 400e-15) * 1e6, rel=0.01)
     assert figures["input_ff"] == pytest.approx(expected(), rel=0.01)
 
 
@@ -52,3 +55,10 @@ def test_missing_node_fails(tmp_path):
     deck.write_text(DECK.read_text().replace("rrxd rxd 0 100k\ncrxd rxd 0", "rrxd rxe 0 100k\ncrxd rxe 0"))
     with pytest.raises(RuntimeError):
         run_deck(deck, tmp_path)
+
+
+def test_common_mode_sample_is_referred_through_the_lines(tmp_path):
+    # The loop's sample counts through crx - crxd, so a smaller store raises the figure
+    figures = run_deck(DECK, tmp_path, {"c_icm": "100f"})
+    assert figures["reset_icm_uv"] == pytest.approx(math.sqrt(2 * KT / 100e-15) * 1e6, rel=0.01)
+    assert figures["input_ff"] == pytest.approx(expected(c_icm=100e-15), rel=0.01)

@@ -23,14 +23,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=CCN model=cap_mim_m3_1 W=3.4 L
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l4 sig_type=std_logic lab=outn}
 T {sense: 25 fF} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CSP model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l6 sig_type=std_logic lab=bp}
-T {refresh: 25 fF} 580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=CSN model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+T {refresh: 200 fF, eight times CCP, so a start-up error shrinks ninefold a clock} 580 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -30 0 1 {name=l7 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 960 30 0 1 {name=l8 sig_type=std_logic lab=bn}
-T {refresh: 25 fF} 900 50 0 0 0.2 0.2 {}
+T {refresh: matched to CSP} 900 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 0 0 0 {name=M1An L=0.15 W=0.42
 nf=1
 mult=1

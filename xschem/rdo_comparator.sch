@@ -9,6 +9,8 @@ C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=refp}
 C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=refn}
 C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=clk}
+C {devices/ipin.sym} -400 270 0 0 {name=p10 lab=trk}
+C {devices/ipin.sym} -400 300 0 0 {name=p11 lab=trkb}
 C {devices/opin.sym} -400 150 0 0 {name=p6 lab=q}
 C {devices/opin.sym} -400 180 0 0 {name=p7 lab=qb}
 C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=vdd}
@@ -636,21 +638,21 @@ C {devices/lab_pin.sym} 2120 400 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {output: matched to MOQ} 2160 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -900 0 0 {name=RIP
 W=0.35
-L=120
+L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -300 -930 0 1 {name=l149 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -300 -930 0 1 {name=l149 sig_type=std_logic lab=inpt}
 C {devices/lab_pin.sym} -300 -870 0 1 {name=l150 sig_type=std_logic lab=inph}
 C {devices/lab_pin.sym} -320 -900 0 0 {name=l151 sig_type=std_logic lab=vss}
-T {input hold: about 120 k, tau 100 ns with CIP: isolates the integrator from the kickback and from CIP above a few MHz} -240 -860 0 0 0.2 0.2 {}
+T {input hold: about 40 k, tau 32 ns with CIP: isolates the integrator from the kickback} -240 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -900 0 0 {name=RIN
 W=0.35
-L=120
+L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 -930 0 1 {name=l152 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 300 -930 0 1 {name=l152 sig_type=std_logic lab=innt}
 C {devices/lab_pin.sym} 300 -870 0 1 {name=l153 sig_type=std_logic lab=innh}
 C {devices/lab_pin.sym} 280 -900 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {input hold: matched to RIP} 360 -860 0 0 0.2 0.2 {}
@@ -662,3 +664,67 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -900 0 0 {name=CIN model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1500 -930 0 1 {name=l157 sig_type=std_logic lab=innh}
 C {devices/lab_pin.sym} 1500 -870 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {input hold: matched to CIP} 1560 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -1200 0 0 {name=MTPn L=0.15 W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} -280 -1230 0 1 {name=l159 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -320 -1200 0 0 {name=l160 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} -280 -1170 0 1 {name=l161 sig_type=std_logic lab=inpt}
+C {devices/lab_pin.sym} -280 -1200 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {track switch: open in phi2, so the hold capacitor draws no current while the lines are on the summing nodes} -360 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MTPp L=0.35 W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1170 0 1 {name=l163 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 280 -1200 0 0 {name=l164 sig_type=std_logic lab=trkb}
+C {devices/lab_pin.sym} 320 -1230 0 1 {name=l165 sig_type=std_logic lab=inpt}
+C {devices/lab_pin.sym} 320 -1200 0 1 {name=l166 sig_type=std_logic lab=vdd}
+T {track switch: PMOS half} 240 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -1200 0 0 {name=MTNn L=0.15 W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 -1230 0 1 {name=l167 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 880 -1200 0 0 {name=l168 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 920 -1170 0 1 {name=l169 sig_type=std_logic lab=innt}
+C {devices/lab_pin.sym} 920 -1200 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {track switch: matched to MTPn} 840 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -1200 0 0 {name=MTNp L=0.35 W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -1170 0 1 {name=l171 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l172 sig_type=std_logic lab=trkb}
+C {devices/lab_pin.sym} 1520 -1230 0 1 {name=l173 sig_type=std_logic lab=innt}
+C {devices/lab_pin.sym} 1520 -1200 0 1 {name=l174 sig_type=std_logic lab=vdd}
+T {track switch: matched to MTPp} 1440 -1150 0 0 0.2 0.2 {}

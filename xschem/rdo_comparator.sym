@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 100 100 100 {}
-L 4 -100 -20 -100 100 {}
-L 4 100 -20 100 100 {}
-T {@symname} -60 105 0 0 0.3 0.3 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -20 -100 140 {}
+L 4 100 -20 100 140 {}
+T {@symname} -60 145 0 0 0.3 0.3 {}
 T {@name} -100 -40 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=inp dir=in}
 L 7 -120 0 -100 0 {}
@@ -28,6 +28,12 @@ T {refn} -95 54 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=clk dir=in}
 L 7 -120 80 -100 80 {}
 T {clk} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=trk dir=in}
+L 7 -120 100 -100 100 {}
+T {trk} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=trkb dir=in}
+L 7 -120 120 -100 120 {}
+T {trkb} -95 114 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=q dir=out}
 L 7 100 0 120 0 {}
 T {q} 95 -6 0 1 0.2 0.2 {}

@@ -1,50 +1,73 @@
-* Known answers for the loop measurements: two-pole linear networks stand in for the loops.
-* Each loop gain is T = A / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2)); A is chosen by configuration
-* (rst_on, int_on), as the bench's switches are.
+* Known answers for the loop measurements: series RLC sections stand in for the loops. A capacitor's
+* voltage gives a second-order step of damping z, the voltage across R and L the response to charge
+* on the loop's output, J (1 - step). The run ends at tstop.
 
-.param rst_on=1 int_on=0
-.param a_rdm=100 a_idm=300 a_rcm=50 a_icm=80 a_iin=40 a_ihd=60
-.param fp1=10k fp2=10meg
-.param a_dm={rst_on * a_rdm + (1 - rst_on) * a_idm}
-.param a_cm={rst_on * a_rcm + (1 - rst_on) * a_icm}
-.param a_in={int_on * a_iin + (1 - int_on) * a_ihd}
-.param c1={1 / (6.283185307 * 1k * fp1)} c2={1 / (6.283185307 * 1k * fp2)}
+.param z_idm=0.5 z_iin=0.4 z_icm=0.6 z_rdm=0.35 z_rcm=0.7 z_rin=0.45
+.param a_idm=6m a_iin=-4m a_icm=-7m a_rdm=8m a_rcm=7m a_vcm=2m g_rin=1
+.param tstop=3.46u
+.param l=1u c_fast=63.3p c_slow=396p
+.param t_integrating_dm=0.5u t_integrating_icmfb=1u t_integrating_cmfb=1.5u
+.param t_reset_dm=2u t_reset_cmfb=2.5u t_reset_icmfb=3u
+.csparam t_integrating_dm={t_integrating_dm}
+.csparam t_integrating_icmfb={t_integrating_icmfb}
+.csparam t_integrating_cmfb={t_integrating_cmfb}
+.csparam t_reset_dm={t_reset_dm}
+.csparam t_reset_cmfb={t_reset_cmfb}
+.csparam t_reset_icmfb={t_reset_icmfb}
+.csparam window=450n
 
-* Differential loop: broken between (gp, gn) and (sump, sumn)
-vinjp gp 0 dc 0 ac 0
-vinjn gn 0 dc 0 ac 0
-g1 0 x1 gp gn {a_dm / 1k}
-r1 x1 0 1k
-c1 x1 0 {c1}
-g2 0 y1 x1 0 1m
-r2 y1 0 1k
-c2 y1 0 {c2}
-esp sump 0 y1 0 -0.5
-esn sumn 0 y1 0 0.5
+* Steps: differential output, integrating
+vsidm sidm 0 pwl(0 0 {t_integrating_dm} 0 {t_integrating_dm + 2n} {a_idm})
+ridm sidm midm {2 * z_idm * sqrt(l / c_fast)}
+lidm midm nidm {l}
+cidm nidm 0 {c_fast}
 
-* Output CMFB loop: broken between gcm and cmfb
-vinjc gcm 0 dc 0 ac 0
-g3 0 x3 gcm 0 {a_cm / 1k}
-r3 x3 0 1k
-c3 x3 0 {c1}
-g4 0 y3 x3 0 1m
-r4 y3 0 1k
-c4 y3 0 {c2}
-ecm cmfb 0 y3 0 -1
+* Steps: input common-mode loop, integrating
+vsiin siin 0 pwl(0 0 {t_integrating_icmfb} 0 {t_integrating_icmfb + 2n} {a_iin})
+riin siin miin {2 * z_iin * sqrt(l / c_slow)}
+liin miin niin {l}
+ciin niin 0 {c_slow}
 
-* Input common-mode loop, closed: the summing nodes follow vcm as T / (1 + T)
-vvcmac vcm 0 dc 0 ac 0
-.subckt icm_stand_in vcm
-g5 0 x5 vcm m {a_in / 1k}
-r5 x5 0 1k
-c5 x5 0 {c1}
-g6 0 m x5 0 1m
-r6 m 0 1k
-c6 m 0 {c2}
-esp sump 0 m 0 1
-esn sumn 0 m 0 1
+* Charge on the outputs: common mode, integrating
+vsicm sicm 0 pwl(0 0 {t_integrating_cmfb} 0 {t_integrating_cmfb + 2n} {a_icm})
+cicm sicm nicm {c_fast}
+ricm nicm micm {2 * z_icm * sqrt(l / c_fast)}
+licm micm 0 {l}
+
+* Charge on the outputs: differential and common mode, reset
+vsrdm srdm 0 pwl(0 0 {t_reset_dm} 0 {t_reset_dm + 2n} {a_rdm})
+crdm srdm nrdm {c_fast}
+rrdm nrdm mrdm {2 * z_rdm * sqrt(l / c_fast)}
+lrdm mrdm 0 {l}
+vsrcm srcm 0 pwl(0 0 {t_reset_cmfb} 0 {t_reset_cmfb + 2n} {a_rcm})
+crcm srcm nrcm {c_fast}
+rrcm nrcm mrcm {2 * z_rcm * sqrt(l / c_fast)}
+lrcm mrcm 0 {l}
+
+* VCM steps and decays over 400 ns; the input common-mode loop follows it with gain g_rin in reset
+vsvcm svcm 0 pwl(0 0 {t_reset_icmfb} 0 {t_reset_icmfb + 2n} {a_vcm})
+cvcm svcm dvcm 1p
+rvcm dvcm 0 400k
+bvcm vcm 0 v=0.9 + v(dvcm)
+bsrin srin 0 v={g_rin} * v(dvcm)
+rrin srin mrin {2 * z_rin * sqrt(l / c_slow)}
+lrin mrin nrin {l}
+crin nrin 0 {c_slow}
+
+boutp outp 0 v=0.9 + v(nicm) + v(nrcm) + (v(nidm) + v(nrdm)) / 2
+boutn outn 0 v=0.9 + v(nicm) + v(nrcm) - (v(nidm) + v(nrdm)) / 2
+
+.subckt icmfb_stand_in niin nrin
+bicm icm 0 v=0.7 + v(niin) + v(nrin)
 .ends
-xint vcm icm_stand_in
+
+.subckt core_stand_in niin nrin
+xicmfb niin nrin icmfb_stand_in
+.ends
+
+xint niin nrin core_stand_in
+
+.tran 0.5n {tstop}
 
 .include ../../benches/loop_measure.inc
 .end

@@ -3,7 +3,7 @@
 * as the bench's switches do, so each configuration reads its own node.
 
 .param vdd=1.8 rst_on=0 int_on=0 crx_ff=200 crxd_ff=120.125 cint_ff=150
-.param c_hold_rx=100f c_int_rx=50f c_hold_rxd=80f c_int_rxd=40f c_decide=200f c_reset=25f
+.param c_hold_rx=100f c_int_rx=50f c_hold_rxd=80f c_int_rxd=40f c_decide=200f c_reset=25f c_icm=400f
 .param hold={(1 - rst_on) * (1 - int_on)} integ={int_on * (1 - rst_on)}
 .param c_rx={hold * c_hold_rx + integ * c_int_rx + rst_on * 1p}
 .param c_rxd={hold * c_hold_rxd + integ * c_int_rxd + rst_on * 1p}
@@ -23,6 +23,18 @@ rop outp 0 100k
 cop outp 0 {c_out}
 ron outn 0 100k
 con outn 0 {c_out}
+
+* The input common-mode loop's stored nodes, inside the core as in the channel
+.subckt stand_in_icmfb
+rms ms 0 100k
+cms ms 0 {c_icm}
+rmr mr 0 100k
+cmr mr 0 {c_icm}
+.ends
+.subckt stand_in_core
+xicmfb stand_in_icmfb
+.ends
+xint stand_in_core
 
 .include ../../benches/noise_measure.inc
 .end
