@@ -9,3 +9,5 @@ Fix: each comparator takes its signal inputs through a 120 kOhm res_high_po (0.3
 A first try with 13 kOhm (1 by 40 um) tracked within 0.01 mV but loaded the OTA with the 1.6 pF up to 15 MHz: the input common-mode loop's hold configuration fell to 44.7 deg of phase margin at ff (limit 45). At 120 kOhm the load is resistive above 2 MHz and the hold margin is 52.5, 54.7 and 50.0 deg at tt, ss and ff (loop bench, schematic, scratch runs).
 
 Check: in the channel at tt with 120 kOhm, 1.05 fF reads ridge-first and -0.95 fF equal at nint = 4, 8 and 15, where the threshold is designed at 1.0 fF (classify deck with delta changed, schematic, a run of `signoff sim` outside the configuration's points). The input devices keep 8/1 for offset.
+
+The input resistor was later cut to 40 kOhm behind a track switch that is open in phi2, because the filter's load current cost the parasitic row about 2 points (`core-comparator-load.md`).
