@@ -2,9 +2,12 @@ Design review of the readout channel
 ====================================
 
 The channel plan was reviewed before design work began, by reading and hand calculation.
-A second review of the plan later added two cases (R2-1 and R2-2). Each finding that holds
-is listed here with the case that fails without its fix, and the run that covers it. Rows
-marked *pending* name a part that is not built yet; they stand in ``signoff/pending``.
+A second review of the plan later added two cases (R2-1 and R2-2). Measurements of the first
+whole circuit added R3-1 and R3-2, and the offset cancellation that answers R3-1 changed the
+architecture, so it was reviewed in turn before it was built, by simulation of the proposed
+reset clock (R4-1 to R4-5). Each finding that holds is listed here with the case that fails
+without its fix, and the run that covers it. Rows marked *pending* name a part that is not
+built yet; they stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +60,8 @@ marked *pending* name a part that is not built yet; they stand in ``signoff/pend
        include (1 - beta) * Cint.
      - minor
      - Open-loop gain of at least 1000 designed; GBW of at least 27 MHz.
-     - ``parasitic`` (not met: the gain falls to about 280 at a 5 fF output swing, see
-       ``signoff/pending``), project row ``integrator_gain`` and ``classify``.
+     - ``parasitic``, project row ``integrator_gain`` and ``classify``. The 5.0 to 5.4% first
+       measured came from the comparators' input filter, not the OTA's gain (R4-2).
    * - DR-07
      - A two-flop synchroniser on the falling edge for ``start`` adds up to 1 us and breaks 11 us.
      - minor
@@ -106,5 +109,66 @@ marked *pending* name a part that is not built yet; they stand in ``signoff/pend
      - ICMFB offset budgeted at 2 mV sigma or less. The mismatch run takes each sample's core
        offset on the 58 fF baseline as well as at 0 fF.
      - project row ``icmfb_offset`` (sigma of the summing nodes' mean less VCM over 30
-       mismatch samples, at most 2 mV): not met, listed in ``signoff/pending``;
-       ``mismatch_yield`` (pending; the rule stands in its pending row).
+       mismatch samples, at most 2 mV), met once the loop auto-zeroes (R3-1); project row
+       ``offset_58``; ``mismatch_yield`` (pending; the rule stands in its pending row).
+   * - R3-1
+     - Offset under mismatch: the classify deck at ss with mismatch, pair at zero difference,
+       gave 0.61 fF sigma on the 58 fF baseline and 0.28 fF on 0 fF, against the 0.86 fF
+       margin of a 2 fF pair. The OTA's offset sat on the summing nodes, so every phi2 the
+       lines took (C_rx + C_d) / 2 times it, and the input common-mode loop's 4.1 mV held the
+       lines off VCM.
+     - serious
+     - Offset cancellation in the reset clock. Each OTA gate sits behind a 300 fF storage
+       capacitor and is switched to the opposite output while the summing nodes are switched
+       to VCM. The input common-mode loop senses the summing nodes through coupling capacitors
+       and is closed on itself in reset, with a matched reference node on VCM.
+     - project rows ``offset_0`` and ``offset_58`` (one read at zero difference, 20 mismatch
+       samples at ss, at most 0.25 fF sigma); ``icmfb_offset``; ``classify`` at 58 fF.
+   * - R3-2
+     - The loop bench built a copy of the core from its leaves and set its DC point with
+       inductors on inner nets, so once the core is drawn ``dm_stability`` and
+       ``cm_stability`` would still judge the schematic.
+     - serious
+     - ``loop.sp`` drives the ``rdo_integrator`` cell through its ports only: real phases until
+       the loops settle, then each configuration held and stepped with charge through kit
+       capacitors, and the margin taken from the ringing's decrement as a second-order
+       estimate. The hold configuration (p1) has no port that reaches its loop and is not
+       measured.
+     - ``dm_stability`` and ``cm_stability`` in the reset and integrating configurations; the
+       loop measurement's own tests.
+   * - R4-1
+     - The input common-mode loop's new unity-gain reset: its two-stage amplifier with the
+       integrating design's 100 fF Miller capacitor and 400 fF on its output had -7 to +1 deg
+       of phase margin at every corner and crossing, and the channel oscillated through reset.
+     - serious
+     - 530 fF of extra Miller capacitance switched in on rst only, and a 10 uA second stage.
+     - ``cm_stability`` (the loop bench's reset step of the common-mode loop); the offset rows.
+   * - R4-2
+     - The parasitic row at tt read 7.5% with the storage capacitors in, since they divide the
+       OTA's gain by 0.755. Measured further, the larger causes were the comparators' input
+       filter drawing current through the end of phi2 and the output CMFB still settling
+       from power-up, which pumped VCM through the held summing nodes.
+     - serious
+     - Comparator inputs track through a switch open in phi2 (40 kOhm, 32 ns); CMFB refresh
+       capacitors at eight times its sense capacitors.
+     - ``parasitic``, ``parasitic_58`` at every corner; project row ``parasitic_mismatch``.
+   * - R4-3
+     - With the oscillation of R4-1 the stored offset took the oscillation's phase: -3.5 fF
+       or +4.0 fF on the 58 fF baseline depending on the start time, and different in the two
+       reads of one pair, so a ridge could read as the opposite class.
+     - serious
+     - As R4-1: with the reset loop stable the residual offset is the same in both reads.
+     - ``classify`` at 58 fF on every corner; the offset rows.
+   * - R4-4
+     - The loop bench parked the common-mode loop in reset, so CI would not have seen R4-1.
+     - minor
+     - The port bench steps VCM in reset and reads the loop's output; a loop that does not
+       follow VCM leaves the common-mode figure out, which fails its row.
+     - ``cm_stability``; the loop measurement's test of a parked loop.
+   * - R4-5
+     - At ss the summing nodes' mean was still 2 mV off VCM at the first phi2 after reset.
+     - minor
+     - Faster integrating loop (tail 5 uA, 200 fF return capacitors) and the CMFB start-up fix
+       of R4-2.
+     - ``parasitic`` at ss; the crossing runs (``doc/crossings.md``).
+
