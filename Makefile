@@ -23,7 +23,7 @@ rtl: $(SEQUENCER)
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no sky130A xschemrc under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
-	@for tool in xschem ngspice iverilog; do \
+	@for tool in xschem ngspice iverilog magic; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 
@@ -48,6 +48,27 @@ $(SEQUENCER): rtl/rdo_sequencer.sv | check-env
 clean:
 	rm -rf $(BUILD)
 
+# Integrator core layout: Magic in batch, then its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout/rdo_integrator.gds
+LAYOUT_PNG := doc/rdo_integrator_layout.png
+
+.PHONY: layout layout-png
+layout: $(LAYOUT)
+
+layout-png: $(LAYOUT_PNG)
+
+# Magic exits 0 on a script error, so the log is checked as well as the GDS.
+$(LAYOUT): layout/rdo_integrator.tcl | check-env
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/rdo_integrator.log 2>&1
+	@! grep -q '^Error' $(@D)/rdo_integrator.log || { grep '^Error' $(@D)/rdo_integrator.log >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no $@" >&2; exit 1; }
+	@grep '^rdo_integrator:' $(@D)/rdo_integrator.log
+
+$(LAYOUT_PNG): scripts/layout_png.py $(LAYOUT)
+	$${PYTHON_EXE:-python3} $< $(LAYOUT) $@
+
 # Tests: the project's own checks, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -56,7 +77,7 @@ setup:
 	bash scripts/setup.sh
 
 # Main job: a double read of the six pixel pairs at the typical corner
-demo: setup all
+demo: setup all layout
 	signoff sim signoff/readout.toml classify --corner tt
 
 test: setup all pytest signoff
@@ -64,8 +85,25 @@ test: setup all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Crossing corners, outside CI: one signoff run a crossing, then doc/crossings.md
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS = $(shell python3 -c 'import sys, tomllib; print(*(corner["name"] for corner in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' $(CROSSINGS_CONFIG))
+
+.PHONY: crossings
+# A missed row (exit 1) is a result for the document, so only an unreadable configuration stops the loop.
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/crossings/started
+	@for crossing in $(CROSSINGS); do \
+	  echo "== signoff run -j 3 $(CROSSINGS_CONFIG) -D crossing=$$crossing"; \
+	  signoff run -j 3 $(CROSSINGS_CONFIG) -D crossing=$$crossing; \
+	  test $$? -le 1 || exit 1; \
+	done
+	@date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/crossings/finished
+	python3 scripts/crossings_table.py $(CROSSINGS_CONFIG) --out doc/crossings.md

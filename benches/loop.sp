@@ -61,12 +61,10 @@ XCRX rx vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 XCRXD rxd vss sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 MF=1 m=1
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
 
-* Next stage: the two comparators, clock low as while integrating, and the wire to them
+* Next stage: the two comparators, clock low as while integrating
 rcmpclk lo cmpclk 1k
 xcmph outp outn thp thn cmpclk p1 p1b qh qhb vdd vss rdo_comparator
 xcmpl outn outp thp thn cmpclk p1 p1b ql qlb vdd vss rdo_comparator
-cwp outp vss 40f
-cwn outn vss 40f
 
 * Charge steps. Lines: opposite charges for the differential loop, then equal ones for the input
 * common-mode loop. Outputs: equal charges for the CMFB, opposite ones in reset, equal ones again.

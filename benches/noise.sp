@@ -53,12 +53,10 @@ xbias ibo ibi vdd vss rdo_bias
 XCRX rx vss sky130_fd_pr__cap_mim_m3_1 W={crx_w} L={crx_w} MF=1 m=1
 XCRXD rxd vss sky130_fd_pr__cap_mim_m3_1 W={crxd_w} L={crxd_w} MF=1 m=1
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
-* Next stage: the two comparators, clock low as while integrating, and the wire to them
+* Next stage: the two comparators, clock low as while integrating
 rcmpclk lo cmpclk 1k
 xcmph outp outn thp thn cmpclk p1 p1b qh qhb vdd vss rdo_comparator
 xcmpl outn outp thp thn cmpclk p1 p1b ql qlb vdd vss rdo_comparator
-cwp outp vss 40f
-cwn outn vss 40f
 
 * Operating point: the state just after reset. 1 GH inductors hold the summing nodes at VCM, each
 * OTA gate at its reset output, the input common-mode loop's stored nodes at their reset levels and

@@ -16,7 +16,7 @@ python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ig
   -r "$(dirname "$0")/../requirements.txt"
 
 # These come with the machine image: no registry serves these builds
-for tool in ngspice xschem iverilog signoff; do
+for tool in ngspice xschem iverilog magic signoff; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set" >&2; exit 1; }

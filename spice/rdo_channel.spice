@@ -1,7 +1,8 @@
 * Readout channel top level: analog blocks, the sequencer in d_cosim, estimated wire loads
 
-* Estimated wire loads, one for each block's nets to the others (F)
-.param cw_bias=20f cw_integrator=40f cw_comparator=10f cw_ladder=30f
+* Estimated wire loads, one for each block's nets to the others (F). The integrator core is drawn,
+* and its extraction carries its own.
+.param cw_bias=20f cw_comparator=10f cw_ladder=30f
 + cw_phasegen=25f cw_txdrive=30f cw_inject=10f cw_logic=10f
 
 * Logic boundary: threshold at mid-supply, so a slow edge never reads as unknown
@@ -61,8 +62,6 @@ xcmpl outn outp thp thn cmpclk p1 p1b ql qlb vdd vss rdo_comparator
 * Wire loads
 cw_ibo ibo vss {cw_bias}
 cw_ibi ibi vss {cw_bias}
-cw_outp outp vss {cw_integrator}
-cw_outn outn vss {cw_integrator}
 cw_qh qh vss {cw_comparator}
 cw_ql ql vss {cw_comparator}
 cw_vcm vcm vss {cw_ladder}
