@@ -61,7 +61,8 @@ built yet; they stand in ``signoff/pending``.
      - minor
      - Open-loop gain of at least 1000 designed; GBW of at least 27 MHz.
      - ``parasitic``, project row ``integrator_gain`` and ``classify``. The 5.0 to 5.4% first
-       measured came from the comparators' input filter, not the OTA's gain (R4-2).
+       measured came from the comparators' input filter, not the OTA's gain (R4-2). On the
+       extracted core ``integrator_gain`` reads 86 to 87% and stays open in ``signoff/pending``.
    * - DR-07
      - A two-flop synchroniser on the falling edge for ``start`` adds up to 1 us and breaks 11 us.
      - minor
