@@ -30,47 +30,78 @@ integrator's own offset cannot flip a class, only turn it into equal.
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn yet), from the
-`signoff run signoff/readout.toml` of `.ci/run` on a clean clone on 2026-12-22, which ended in
-SIGNOFF OPEN, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res high) and ff
-(1.98 V, 85 C, cap and res low). Every row not met is listed, with its reason, in
-`signoff/pending`. Rows marked *project* are the project's own, from the design review.
+The integrator core (`rdo_integrator`) is drawn by `layout/rdo_integrator.tcl` and every row that
+names it runs on its extracted netlist (Magic, capacitance only); the other blocks are
+schematics with estimated wire loads. The figures below are from the `signoff run
+signoff/readout.toml` of `.ci/run` on a clean clone on 2026-12-22, which ended in SIGNOFF OPEN,
+over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res high) and ff (1.98 V, 85 C,
+cap and res low). Every row not met is listed, with its reason, in `signoff/pending`. Rows
+marked *project* are the project's own, from the design review.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| classify_typical: 6 pairs right over both reads, tt | at least 1 | 1 | tt | schematic | met |
-| classify: 6 pairs right over both reads, every corner | at least 1 | 1 | all | schematic | met (extracted core not drawn yet) |
-| read_time: start to valid | at most 11 us | 10.742 us | all | schematic | met |
-| supply_current: average over a double read | at most 180 uA | 75.3 uA | tt | schematic | met |
-| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 5.35% | ss | schematic | **missed**, pending |
-| noise: input-referred, 8 integrations | at most 0.1 fF | 0.026 fF | ss | schematic (.noise estimate) | met |
-| noise_stretch | at most 0.05 fF | 0.026 fF | ss | schematic (.noise estimate) | met (stretch) |
-| dm_stability: differential loop phase margin | at least 60 deg | 72.2 deg | ff | schematic | met |
-| cm_stability: CMFB and input common-mode loops | at least 45 deg | 50.0 deg | ff | schematic | met |
-| bias_startup: 1 and 100 us ramps | at most 20 us | 0.58 us | ss | schematic | met |
+| classify_typical: 6 pairs right over both reads, tt | at least 1 | 1 | tt | extracted core | met |
+| classify: 6 pairs right over both reads, every corner | at least 1 | 1 | all | extracted core | met |
+| read_time: start to valid | at most 11 us | 10.742 us | all | extracted core | met |
+| supply_current: average over a double read | at most 180 uA | 86.1 uA | tt | extracted core | met |
+| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 2.94% | ff | extracted core | met |
+| noise: input-referred, 8 integrations | at most 0.1 fF | 0.051 fF | ss | extracted core (.noise estimate) | met |
+| noise_stretch | at most 0.05 fF | 0.051 fF | ss | extracted core (.noise estimate) | missed (stretch, gates nothing) |
+| dm_stability: differential loop phase margin | at least 60 deg | 69.5 deg | ss | extracted core | met |
+| cm_stability: CMFB and input common-mode loops | at least 45 deg | 66.6 deg | ff | extracted core | met |
+| bias_startup: 1 and 100 us ramps | at most 20 us | 0.59 us | ss | schematic | met |
 | mismatch_yield | at least 0.99 | - | ss | model | not built, pending |
 | model_agreement | at most 5% | - | - | model vs extracted core | not built, pending |
 | selftest_open_path, logic_bench, logic_reset | - | - | - | logic | not built, pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | - | - | - | flow | not built, pending |
-| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 5.83% | ss | schematic | **missed**, pending |
-| *project* classify_nint: 2 fF at nint = 4 and 15 | at least 1 | 1 | tt | schematic | met |
-| *project* inject_classify: test mode, inj = 00 to 11 | at least 1 | 1 | all | schematic | met |
-| *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 96.3% | ss | schematic | met |
-| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 4.14 mV | ss | schematic | **missed**, pending |
+| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 2.86% | ff | extracted core | met |
+| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt | every one at most 5% | 0.88% | tt | extracted core | met |
+| *project* offset_0: one read at zero difference, 0 fF, sigma of 20 samples | at most 0.25 fF | 0.042 fF | ss | extracted core | met |
+| *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.044 fF | ss | extracted core | met |
+| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 0.104 mV | ss | extracted core | met |
+| *project* classify_nint: 2 fF at nint = 4 and 15 | at least 1 | 1 | tt | extracted core | met |
+| *project* classify_saturated: 58 fF pairs on the 58 fF baseline | at least 1 | 1 | ss | extracted core | met |
+| *project* inject_classify: test mode, inj = 00 to 11 | at least 1 | 1 | all | extracted core | met |
+| *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 86.1% | ss | extracted core | **missed**, pending |
 
-At the slow corner the threshold is 1.137 fF and the offset on the 58 fF baseline 0.002 fF
-(no mismatch), which leaves 0.861 fF of margin on a 2 fF pair (`classify.sp` at ss, same run).
-The two planted faults in `tests/faults/` were both caught by the rows they aim at.
+The drawn core (`signoff run signoff/integrator.toml`, same CI run) is 43.85 um wide and
+301.55 um tall, with zero DRC errors in Magic's and the kit's KLayout rules and an LVS match.
+Its locked row `core_parasitic` reads 0.49% at tt on the extracted core and stays open with a
+`tool:` reason, because signoff fails a bench that also holds undrawn blocks. The core's width
+is held by the project row `core_width` (at most 50 um). On the schematic the same channel rows
+read 97 to 98% for the gain and 2.2 to 3.6% for the parasitic change (`signoff sim ...
+--schematic`, outside CI); the extraction's extra 20 fF beside each Cint is described in
+`doc/notes/layout-extracted-gain.md`.
 
-`.ci/run` on a clean clone took 10 min 33 s on 8 cores (69 min of CPU), of which the signoff run
-was 10.5 min: 6.6 min for the rows and 3.8 min for the two planted faults. The longest single ngspice run is the classify deck at nint = 15, tt:
-95 s of CPU, timed alone with /usr/bin/time.
+The offset is cancelled in the reset clock: each OTA gate sits behind a 300 fF storage capacitor
+and is switched to the opposite output while the summing nodes are held at VCM, and the input
+common-mode loop is closed on itself in the same clock. The residual offset keeps its sign in
+both reads, so it can still only turn a class into equal. The crossing corners (ss and ff at
+1.62 V and 85 C, ff at 1.98 V and -20 C, sf and fs, and the passives against the transistors)
+were run once on the schematic outside CI by `make crossings` and all passed; the results are in
+`doc/crossings.md`, and the worst parasitic change there is 4.1% (fs, 1.62 V, 85 C).
+
+The planted faults were all caught: `inject_taps_swapped` by `inject_classify`, and in the core's
+configuration `cint_plates_swapped` (a layout slip) and `cint_size` (the schematic's Cint resized
+without the layout) by LVS.
+
+signoff's own table words every status "on the schematic", since most blocks are schematics; the
+run's `build/signoff/readout/netlists/rdo_integrator.spice` is the Magic extraction that the
+rows simulated.
+
+`.ci/run` on a clean clone with an empty HOME took 16 min 9 s on 8 cores, of which the signoff
+runs took 38 s for the core's configuration and 15.2 min for the channel's (12.3 min for the
+rows, 3.0 min for the planted fault). The longest single ngspice run is the classify deck at
+nint = 15, tt, on the extracted core: 156 s of CPU, timed with /usr/bin/time (it ran beside the
+tail of that CI run).
 
 ## Use
 
 Both commands install what they need (Debian and PyPI packages) on a fresh machine. The kit
-(`PDK_ROOT` with sky130A), ngspice, xschem, Icarus Verilog and `signoff` come with the machine
-image; a missing one stops the build with a message that names it.
+(`PDK_ROOT` with sky130A), ngspice, xschem, Magic, Icarus Verilog and `signoff` come with the
+machine image; a missing one stops the build with a message that names it. The layout is built
+by `make layout` (its picture by `make layout-png`), and `make crossings` runs the crossing
+corners outside CI.
 
 ```
 make demo     # a double read of the six pixel pairs at the typical corner
@@ -95,8 +126,10 @@ of the specification not built yet.
 |---|---|
 | `xschem/` | Leaf cells, one block a file, with symbols |
 | `spice/` | `rdo_integrator` (the core) and `rdo_channel` (the top level, with estimated wire loads) |
+| `layout/` | `rdo_integrator.tcl`, the Magic script that draws the core (GDS is built, not committed) |
+| `crossings/` | The crossing corners' configuration, run outside CI |
 | `rtl/` | `rdo_sequencer.sv`, run in ngspice's d_cosim through Icarus |
 | `benches/` | ngspice decks for the signoff rows |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `signoff/` | The configurations (`readout` for the channel, `integrator` for the drawn core), the locked limits and the pending list |
 | `tests/` | The project's own tests; `tests/cases/` holds their inputs |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes, the crossing record and the layout picture |
