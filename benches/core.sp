@@ -14,26 +14,7 @@ vpc pcint 0 {cint_ff}
 vpv pvdd 0 {vdd}
 vpd pdelta 0 {delta}
 
-* Supplies
-vsup vdd_src 0 pwl(0 0 1u {vdd})
-rsup vdd_src vdd 1
-vss vss 0 0
-
-* Clock: falling edges at 1.25 us + k * 0.5 us
-vclk clk_src 0 pulse(0 {vdd} 0.999u 2n 2n 248n 500n)
-rclk clk_src clk 1k
-
-* Enables: reset until 3.75 us, eight integrating clocks, then the decision clock
-vrst rst_src 0 pwl(0 {vdd} 3.753u {vdd} 3.755u 0)
-rrst rst_src rst_en 1k
-vint int_src 0 pwl(0 0 3.753u 0 3.755u {vdd} 7.753u {vdd} 7.755u 0)
-rint int_src int_en 1k
-vdec dec_src 0 pwl(0 0 7.753u 0 7.755u {vdd} 8.253u {vdd} 8.255u 0)
-rdec dec_src dec_en 1k
-vhi hi 0 {vdd}
-vlo lo 0 0
-rsel8 hi tsel8 1k
-rsel_off lo tsel_off 1k
+.include $ROOT/benches/read_stimulus.inc
 
 * Bias, references and phases
 xbias ibo ibi vdd vss rdo_bias
@@ -57,8 +38,6 @@ cw_rst rst vss 25f
 cw_rstb rstb vss 25f
 
 * TX rows: the channel's own row drivers, read 1 polarity
-rpol lo pol 1k
-rtxen hi tx_en 1k
 xtx p2 p1 pol tx_en tx_a tx_b stp vdd vss rdo_txdrive
 cw_stp stp vss 30f
 

@@ -13,7 +13,8 @@ xcmfb outp outn vcm vbref cmfb c1 c1b c2 c2b vdd vss rdo_cmfb
 xicmfb sump sumn vcm ibi rst rstb vdd vss rdo_icmfb
 
 * integrating capacitors, top plate on the summing node: 8.5 um square is 150 fF at the kit's
-* 2 fF/um2 with its 0.15 um edge, so N * VDD / 300 on the ladder is +-1 fF at any N
+* 2 fF/um2 with its 0.15 um edge, so N * VDD / 300 on the ladder is +-1 fF at any N. The drawn
+* core adds about 20 fF beside each (doc/notes/layout-extracted-gain.md).
 XCINTP sump outn sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 XCINTN sumn outp sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 
@@ -24,7 +25,8 @@ XCAZN gn sumn sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 
 * reset: summing nodes to VCM, OTA gates to the opposite outputs (unity gain), so each Caz stores
 * the OTA's offset and each Cint starts from VCM against the reset output. All open together when
-* rst falls, at the start of a phi1, so the loops settle before the first phi2.
+* rst falls, at the start of a phi1, so the loops settle before the first phi2. Hold switches
+* 1/0.15 and 1/0.35, a few kOhm against 300 fF of Caz, as the old Cint reset switches.
 XMHPN sump rst vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMHPP sump rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMHNN sumn rst vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

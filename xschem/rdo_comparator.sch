@@ -679,7 +679,7 @@ C {devices/lab_pin.sym} -280 -1230 0 1 {name=l159 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -320 -1200 0 0 {name=l160 sig_type=std_logic lab=trk}
 C {devices/lab_pin.sym} -280 -1170 0 1 {name=l161 sig_type=std_logic lab=inpt}
 C {devices/lab_pin.sym} -280 -1200 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {track switch: open in phi2, so the hold capacitor draws no current while the lines are on the summing nodes} -360 -1150 0 0 0.2 0.2 {}
+T {track switch: open in phi2, so the hold capacitor draws no current while the lines are on the summing nodes; lvt, passes mid-rail at 1.62 V} -360 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MTPp L=0.35 W=2
 nf=1
 mult=1

@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 340 30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=ibi}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {tail: 5 uA} 260 50 0 0 0.2 0.2 {}
+T {tail: 5 uA, integrating loop crosses at 8 to 9 MHz} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MSA L=2 W=4
 nf=1
 mult=1
@@ -211,7 +211,7 @@ T {PMOS half} -60 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 520 0 0 {name=CFP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l51 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l52 sig_type=std_logic lab=icm}
-T {return: 200 fF} 260 570 0 0 0.2 0.2 {}
+T {return: 200 fF, twice the charge per volt of icm} 260 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 520 0 0 {name=CFN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 490 0 1 {name=l53 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 640 550 0 1 {name=l54 sig_type=std_logic lab=icm}
@@ -219,11 +219,11 @@ T {return: 200 fF} 580 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=CCX model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 490 0 1 {name=l55 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 960 550 0 1 {name=l56 sig_type=std_logic lab=kx}
-T {reset Miller: 530 fF, in reset only} 900 570 0 0 0.2 0.2 {}
+T {reset Miller: 530 fF, in reset only, unity-gain reset loop at 69 to 75 deg} 900 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 520 0 0 {name=CS1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l57 sig_type=std_logic lab=ms}
 C {devices/lab_pin.sym} 1280 550 0 1 {name=l58 sig_type=std_logic lab=sump}
-T {sense coupling: 100 fF} 1220 570 0 0 0.2 0.2 {}
+T {sense coupling: 100 fF, about 0.8 of the mean reaches the 60 fF of sense gates} 1220 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 520 0 0 {name=CS2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 490 0 1 {name=l59 sig_type=std_logic lab=ms}
 C {devices/lab_pin.sym} 1600 550 0 1 {name=l60 sig_type=std_logic lab=sumn}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 660 750 0 1 {name=l65 sig_type=std_logic lab=ms}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l66 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 660 810 0 1 {name=l67 sig_type=std_logic lab=icm}
 C {devices/lab_pin.sym} 660 780 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {auto-zero: sense node to the output} 580 830 0 0 0.2 0.2 {}
+T {auto-zero: minimum, as MZRn so their injection cancels} 580 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 780 0 0 {name=MZSp L=0.35 W=0.42
 nf=1
 mult=1
