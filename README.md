@@ -91,7 +91,9 @@ rows simulated.
 
 `.ci/run` on a clean clone with an empty HOME took 16 min 9 s on 8 cores, of which the signoff
 runs took 38 s for the core's configuration and 15.2 min for the channel's (12.3 min for the
-rows, 3.0 min for the planted fault). The longest single ngspice run is the classify deck at
+rows, 3.0 min for the planted fault). A second clean-clone run, after the bench stimulus was
+shared, took 19 min 21 s (14.9 min for the channel's rows, 3.5 min for its fault) with the same
+figures. The longest single ngspice run is the classify deck at
 nint = 15, tt, on the extracted core: 156 s of CPU, timed with /usr/bin/time (it ran beside the
 tail of that CI run).
 
