@@ -1,4 +1,4 @@
-# Readout channel build: netlists from the xschem leaves, the sequencer for d_cosim.
+# Readout channel build: netlists from the xschem leaves, the logic for d_cosim.
 
 SHELL := /bin/bash
 BUILD := build
@@ -9,7 +9,8 @@ LEAVES := rdo_bias rdo_ota rdo_cmfb rdo_icmfb rdo_inswitch rdo_comparator \
 CORE_LEAVES := rdo_ota rdo_cmfb rdo_icmfb rdo_inswitch
 
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES) rdo_integrator))
-SEQUENCER := $(BUILD)/rtl/rdo_sequencer.vvp
+LOGIC_SOURCES := rtl/rdo_sequencer.sv rtl/rdo_selftest.sv rtl/rdo_logic.sv
+LOGIC := $(BUILD)/rtl/rdo_logic.vvp
 
 .PHONY: all netlists rtl check-env clean
 .DELETE_ON_ERROR:
@@ -18,7 +19,7 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-rtl: $(SEQUENCER)
+rtl: $(LOGIC)
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
@@ -40,10 +41,10 @@ $(BUILD)/netlist/rdo_integrator.spice: spice/rdo_integrator.spice $(addprefix $(
 	@mkdir -p $(@D)
 	cat $(filter-out $<,$^) $< > $@
 
-# Sequencer for ngspice's d_cosim
-$(SEQUENCER): rtl/rdo_sequencer.sv | check-env
+# Channel logic for ngspice's d_cosim
+$(LOGIC): $(LOGIC_SOURCES) | check-env
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s rdo_logic -o $@ $^
 
 clean:
 	rm -rf $(BUILD)
@@ -107,3 +108,39 @@ crossings: all
 	done
 	@date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/crossings/finished
 	python3 scripts/crossings_table.py $(CROSSINGS_CONFIG) --out doc/crossings.md
+
+# Logic through the stock OpenROAD flow on sky130hd, and a picture of the routed block
+FLOW_GDS := $(BUILD)/flow/orfs/results/sky130hd/rdo_logic/base/6_final.gds
+FLOW_PNG := doc/rdo_logic_layout.png
+
+.PHONY: flow flow-png
+flow:
+	bash flow/run.sh
+
+flow-png: scripts/layout_png.py
+	@test -s $(FLOW_GDS) || { echo "error: no $(FLOW_GDS), run make flow first" >&2; exit 1; }
+	$${PYTHON_EXE:-python3} $< $(FLOW_GDS) $(FLOW_PNG)
+
+# Model sweeps, outside CI: transfer curve, RX parasitic sweep and mismatch yields on the model at
+# each corner, from signoff's own runs of the model, noise and model_mismatch benches
+MODEL_SWEEP_CORNERS := tt ss ff
+MODEL_SWEEP_MISMATCH := 20
+MODEL_SWEEP_YIELD := 1000
+MODEL_SWEEP_JOBS := 3
+MODEL_SWEEP_CSV := doc/model/sweeps.csv
+
+.PHONY: model-sweeps
+# A failed corner is a result for the record, so the CSV is kept and make reports the failure.
+model-sweeps: all layout
+	python3 -m model.sweeps --corners "$(MODEL_SWEEP_CORNERS)" --mismatch-samples $(MODEL_SWEEP_MISMATCH) \
+	  --yield-samples $(MODEL_SWEEP_YIELD) --jobs $(MODEL_SWEEP_JOBS) --out $(MODEL_SWEEP_CSV)
+
+# Datasheet: the characteristics table from the last signoff runs, then its curves. The timing
+# diagram reruns that run's classify deck at tt once, about 2 minutes of CPU.
+.PHONY: datasheet
+# Both scripts run, so one missing source still leaves the others refreshed, and make fails.
+datasheet:
+	@status=0; \
+	python3 scripts/datasheet.py || status=1; \
+	python3 scripts/datasheet_plots.py || status=1; \
+	exit $$status

@@ -37,12 +37,14 @@ rn0 n0_src nint0 1k
 rte te_src test_en 1k
 ri1 i1_src inj1 1k
 ri0 i0_src inj0 1k
+vbist bist_src 0 0
+rbist bist_src bist_start 1k
 
 * Array model
 .include $ROOT/benches/array_model.inc
 
-xdut clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 tx_a tx_b rx rxd
-+ code1 code0 code11 code10 code21 code20 valid busy err vdd vss rdo_channel
+xdut clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start tx_a tx_b rx rxd
++ code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail vdd vss rdo_channel
 
 * Parameters as nodes, for the control section. Cint follows the kit's MIM corner.
 .param cint_ff={sw_cap_mim_ca * 1e15 * (8.5 + sw_cap_mim_dw * 1e6) * (8.5 + sw_cap_mim_dw * 1e6)}

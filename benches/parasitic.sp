@@ -1,4 +1,5 @@
-* RX parasitic sensitivity: one read of a 5 fF pair with the RX line at 121 fF, then at 484 fF
+* RX parasitic sensitivity: one read of a 5 fF pair with the RX line at 121 fF, then at 484 fF.
+* A negative delta puts the difference on pixel B.
 * The analog blocks are the channel's own. The sequencer's enables come from sources through
 * 1 kOhm with 2 ns edges, so the deck can run twice with alterparam (d_cosim cannot be reset).
 
@@ -6,8 +7,8 @@
 
 .include $ROOT/spice/rdo_channel.spice
 .param cp=121f cd=121f ctx=0.5p
-.param c_a={(base_ff + delta) * 1f}
-.param c_b={base_ff * 1f}
+.param c_a={(base_ff + max(delta, 0)) * 1f}
+.param c_b={(base_ff + max(-delta, 0)) * 1f}
 
 * Parameters as nodes, for the control section. Cint follows the kit's MIM corner.
 .param cint_ff={sw_cap_mim_ca * 1e15 * (8.5 + sw_cap_mim_dw * 1e6) * (8.5 + sw_cap_mim_dw * 1e6)}

@@ -7,7 +7,8 @@ whole circuit added R3-1 and R3-2, and the offset cancellation that answers R3-1
 architecture, so it was reviewed in turn before it was built, by simulation of the proposed
 reset clock (R4-1 to R4-5). Each finding that holds is listed here with the case that fails
 without its fix, and the run that covers it. Rows marked *pending* name a part that is not
-built yet; they stand in ``signoff/pending``.
+built yet; they stand in ``signoff/pending``. The first drawn core's layout offset, found by the
+model's mismatch bench, is described in ``doc/notes/layout-line-clock-coupling.md``.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +49,7 @@ built yet; they stand in ``signoff/pending``.
      - serious
      - Offset budget of 0.25 fF sigma; the model takes the threshold as Cint / 150 fF.
      - ``classify.sp`` prints ``threshold_ff`` and ``margin_ff`` at every corner (the slow
-       corner is the cap-high one); ``mismatch_yield`` (pending).
+       corner is the cap-high one); ``mismatch_yield``.
    * - DR-05
      - The lvt pair's gate-source voltage is about 0.6 V with body effect at ss, -20 C, which
        leaves under 0.1 V for the tail at VCM = 0.81 V.
@@ -62,7 +63,7 @@ built yet; they stand in ``signoff/pending``.
      - Open-loop gain of at least 1000 designed; GBW of at least 27 MHz.
      - ``parasitic``, project row ``integrator_gain`` and ``classify``. The 5.0 to 5.4% first
        measured came from the comparators' input filter, not the OTA's gain (R4-2). On the
-       extracted core ``integrator_gain`` reads 86 to 87% and stays open in ``signoff/pending``.
+       extracted core ``integrator_gain`` reads about 82% and stays open in ``signoff/pending``.
    * - DR-07
      - A two-flop synchroniser on the falling edge for ``start`` adds up to 1 us and breaks 11 us.
      - minor
@@ -75,7 +76,7 @@ built yet; they stand in ``signoff/pending``.
      - minor
      - ``nint``, ``test_en`` and ``inj`` registered at the start edge; the start detector resets
        to "seen high"; synchronised reset release; start while busy ignored.
-     - logic bench mode-change cases and ``logic_reset`` (pending).
+     - logic bench mode-change cases (``logic_bench``) and ``logic_reset``.
    * - DR-09
      - Phases gated by the sequencer would give the CMFB one refresh a read, from 0 V.
      - minor
@@ -87,13 +88,13 @@ built yet; they stand in ``signoff/pending``.
      - minor
      - Injection capacitors on the ``rx`` and ``rxd`` pins, outside the input switches; the
        self-test compares all four codes.
-     - project row ``inject_classify`` on transistors; ``selftest_open_path`` (pending).
+     - project row ``inject_classify`` on transistors; ``selftest_open_path`` in the logic bench.
    * - DR-11
      - Smaller budget corrections: offset charge ((C_rx + C_d) / 2) * Vos, 2.9 sigma for 99 of
        100 samples, TX row loads of about 3 uA, CI time, a VCM buffer when tiled.
      - minor
      - Carried in the plan's budgets.
-     - ``supply_current``; ``mismatch_yield`` (pending); CI run time in the README.
+     - ``supply_current``; ``mismatch_yield``; CI run time in the README.
    * - R2-1
      - ``rdo_inject`` with its two ladder taps swapped steps the wrong way, and no transistor
        bench uses injection, so a broken production test would pass every row.
@@ -111,7 +112,7 @@ built yet; they stand in ``signoff/pending``.
        offset on the 58 fF baseline as well as at 0 fF.
      - project row ``icmfb_offset`` (sigma of the summing nodes' mean less VCM over 30
        mismatch samples, at most 2 mV), met once the loop auto-zeroes (R3-1); project row
-       ``offset_58``; ``mismatch_yield`` (pending; the rule stands in its pending row).
+       ``offset_58`` and ``mismatch_yield``, both from the ``model_mismatch`` bench.
    * - R3-1
      - Offset under mismatch: the classify deck at ss with mismatch, pair at zero difference,
        gave 0.61 fF sigma on the 58 fF baseline and 0.28 fF on 0 fF, against the 0.86 fF

@@ -170,7 +170,7 @@ set floorplan {
   {mos {ota_MPFA:3 ota_MPFB:3 ota_MPFB:3 ota_MPFA:3}}
   {mos {ota_MPB:4 ota_MPNB:1 ota_MPCN:1 ota_MPCP:1}
        {MZPN:1 MZPP:1 MZNP:1 MZNN:1} {MHPN:1 MHPP:1 MHNP:1 MHNN:1}
-       {rx_HOLDn:1 rx_HOLDp:1 rx_INTp:1 rx_INTn:1} {rxd_INTn:1 rxd_INTp:1 rxd_HOLDp:1 rxd_HOLDn:1}}
+       {rx_HOLDn:1 rx_HOLDp:1 rx_INTp:1 rx_INTn:1} {rxd_HOLDn:1 rxd_HOLDp:1 rxd_INTp:1 rxd_INTn:1}}
   {cap {CINTP CINTN CINTN CINTP}}
   {cap {CINTN CINTP CINTP CINTN}}
   {mos {cmfb_M1An:1 cmfb_M1Ap:1 cmfb_M2An:1 cmfb_M2Ap:1} {cmfb_M1Bn:1 cmfb_M1Bp:1 cmfb_M2Bn:1 cmfb_M2Bp:1}
@@ -200,7 +200,7 @@ set cap_clear 1.5
 
 # Clock edges coupled unequally into the summing nodes read as signal, so clocks get no track
 # beside a high-impedance net, and their trunks keep this far from one
-set quiet {sump sumn gp gn outp outn ms mr}
+set quiet {sump sumn gp gn outp outn ms mr rx rxd}
 set noisy {p1 p1b p2 p2b rst rstb c1 c1b c2 c2b}
 set shield 3.0
 proc clash {one other} {
@@ -534,8 +534,13 @@ dict for {c list} $channel_pins {
     if {$b - $a < 1.0} {set b [expr {$a + 1.0}]}
     lappend order [list $net [expr {$a - 0.2}] [expr {$b + 0.2}]]
   }
+  # The RX and dummy lines float between phi1 and phi2, so a clock edge coupled into one of them
+  # is integrated. They take the lowest slot, each with its own group's risers only.
+  set sorted [lsort -real -index 1 $order]
+  set first [lsearch -all -inline -regexp $sorted {^(rx|rxd) }]
+  set sorted [concat $first [lsearch -all -inline -not -regexp $sorted {^(rx|rxd) }]]
   set used {}
-  foreach entry [lsort -real -index 1 $order] {
+  foreach entry $sorted {
     lassign $entry net a b
     for {set slot 0} {1} {incr slot} {
       set fits 1

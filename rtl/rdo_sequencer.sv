@@ -26,7 +26,8 @@ module rdo_sequencer (
     output logic [1:0]  code2,
     output logic        valid,
     output logic        busy,
-    output logic        err
+    output logic        err,
+    output logic        rst_sync_n
 );
 
   typedef enum logic [1:0] {IDLE, RESET, INTEGRATE, DECIDE} state_t;
@@ -47,7 +48,8 @@ module rdo_sequencer (
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
-  assign reset_n = reset_sync[1];
+  assign reset_n    = reset_sync[1];
+  assign rst_sync_n = reset_n;
 
   // Start: one rising-edge flop, then the edge is taken on the falling edge.
   // The detector resets to "seen high" so that a start held through reset starts nothing.

@@ -16,8 +16,9 @@ python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ig
   -r "$(dirname "$0")/../requirements.txt"
 
 # These come with the machine image: no registry serves these builds
-for tool in ngspice xschem iverilog magic signoff; do
+for tool in ngspice xschem iverilog magic yosys openroad klayout signoff; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
 [ -d "$PDK_ROOT/sky130A" ] || { echo "error: PDK_ROOT=$PDK_ROOT holds no sky130A" >&2; exit 1; }
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "error: FLOW_HOME=${FLOW_HOME:-} holds no OpenROAD-flow-scripts" >&2; exit 1; }

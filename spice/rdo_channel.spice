@@ -1,4 +1,4 @@
-* Readout channel top level: analog blocks, the sequencer in d_cosim, estimated wire loads
+* Readout channel top level: analog blocks, the logic in d_cosim, estimated wire loads
 
 * Estimated wire loads, one for each block's nets to the others (F). The integrator core is drawn,
 * and its extraction carries its own.
@@ -8,27 +8,29 @@
 * Logic boundary: threshold at mid-supply, so a slow edge never reads as unknown
 .model rdo_logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model rdo_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-.model rdo_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rdo_sequencer.vvp"]
+.model rdo_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rdo_logic.vvp"]
 
-.subckt rdo_channel clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0
-+ tx_a tx_b rx rxd code1 code0 code11 code10 code21 code20 valid busy err vdd vss
+.subckt rdo_channel clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start
++ tx_a tx_b rx rxd code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail vdd vss
 
-* Sequencer
-aseq_in [clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 qh ql]
-+ [d_clk d_rst_n d_start d_nint3 d_nint2 d_nint1 d_nint0 d_test_en d_inj1 d_inj0 d_qh d_ql] rdo_logic_in
-aseq [d_clk d_rst_n d_start d_nint3 d_nint2 d_nint1 d_nint0 d_test_en d_inj1 d_inj0 d_qh d_ql]
+* Logic: ports in the order of rdo_logic's declaration, buses most significant bit first
+alogic_in [clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start qh ql]
++ [d_clk d_rst_n d_start d_nint3 d_nint2 d_nint1 d_nint0 d_test_en d_inj1 d_inj0 d_bist_start d_qh d_ql]
++ rdo_logic_in
+alogic [d_clk d_rst_n d_start d_nint3 d_nint2 d_nint1 d_nint0 d_test_en d_inj1 d_inj0 d_bist_start d_qh d_ql]
 + [d_rst_en d_int_en d_dec_en d_pol d_tx_en d_inj_rx d_inj_rxd
 +  d_tsel16 d_tsel15 d_tsel14 d_tsel13 d_tsel12 d_tsel11 d_tsel10 d_tsel9
 +  d_tsel8 d_tsel7 d_tsel6 d_tsel5 d_tsel4 d_tsel3 d_tsel2 d_tsel1
-+  d_code1 d_code0 d_code11 d_code10 d_code21 d_code20 d_valid d_busy d_err] rdo_sequencer
-aseq_out [d_rst_en d_int_en d_dec_en d_pol d_tx_en d_inj_rx d_inj_rxd
++  d_code1 d_code0 d_code11 d_code10 d_code21 d_code20 d_valid d_busy d_err d_bist_done d_bist_fail]
++ rdo_logic
+alogic_out [d_rst_en d_int_en d_dec_en d_pol d_tx_en d_inj_rx d_inj_rxd
 +  d_tsel16 d_tsel15 d_tsel14 d_tsel13 d_tsel12 d_tsel11 d_tsel10 d_tsel9
 +  d_tsel8 d_tsel7 d_tsel6 d_tsel5 d_tsel4 d_tsel3 d_tsel2 d_tsel1
-+  d_code1 d_code0 d_code11 d_code10 d_code21 d_code20 d_valid d_busy d_err]
++  d_code1 d_code0 d_code11 d_code10 d_code21 d_code20 d_valid d_busy d_err d_bist_done d_bist_fail]
 + [rst_en int_en dec_en pol tx_en inj_rx inj_rxd
 +  tsel16 tsel15 tsel14 tsel13 tsel12 tsel11 tsel10 tsel9
 +  tsel8 tsel7 tsel6 tsel5 tsel4 tsel3 tsel2 tsel1
-+  code1 code0 code11 code10 code21 code20 valid busy err] rdo_logic_out
++  code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail] rdo_logic_out
 
 * Analog blocks
 xana clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd
@@ -36,7 +38,7 @@ xana clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd
 + tx_a tx_b rx rxd qh ql outp outn cmpclk vdd vss rdo_analog
 .ends rdo_channel
 
-* The analog blocks of the channel and their wire loads, driven by the sequencer's pins;
+* The analog blocks of the channel and their wire loads, driven by the logic's pins;
 * outp, outn and cmpclk are brought out for the benches' probes
 .subckt rdo_analog clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd
 + tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15 tsel16

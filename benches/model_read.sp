@@ -1,0 +1,14 @@
+* One read of the channel's analog blocks for the behavioural model: the output before the decision
+* The caller sets cp, cd, ctx, c_a and c_b and exports ROOT, SIGNOFF_HEADER and SIGNOFF_NETLIST.
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/rdo_channel.spice
+.include $ROOT/benches/analog_read.inc
+
+.tran 1n 8u 0 5n
+
+* The comparators fire on the clock's rising edge at 8 us; the output is taken 50 ns before
+.csparam t_sample=7.95u
+.include $ROOT/benches/model_read_measure.inc
+.end

@@ -103,7 +103,10 @@ Both commands install what they need (Debian and PyPI packages) on a fresh machi
 (`PDK_ROOT` with sky130A), ngspice, xschem, Magic, Icarus Verilog and `signoff` come with the
 machine image; a missing one stops the build with a message that names it. The layout is built
 by `make layout` (its picture by `make layout-png`), and `make crossings` runs the crossing
-corners outside CI.
+corners outside CI. `make flow` runs the logic's OpenROAD flow on its own, `make model-sweeps`
+runs the model's transfer curve, parasitic sweep and 1000-sample yields at each corner (outside
+CI, from signoff's own runs of the model's benches), and `make datasheet`, after a `signoff run`
+of both configurations, regenerates the characteristics in `doc/datasheet.md` and its curves.
 
 ```
 make demo     # a double read of the six pixel pairs at the typical corner
@@ -130,8 +133,10 @@ of the specification not built yet.
 | `spice/` | `rdo_integrator` (the core) and `rdo_channel` (the top level, with estimated wire loads) |
 | `layout/` | `rdo_integrator.tcl`, the Magic script that draws the core (GDS is built, not committed) |
 | `crossings/` | The crossing corners' configuration, run outside CI |
-| `rtl/` | `rdo_sequencer.sv`, run in ngspice's d_cosim through Icarus |
+| `rtl/` | `rdo_sequencer.sv` (read sequence), `rdo_selftest.sv` (production self-test) and `rdo_logic.sv` (both, as one block), run in ngspice's d_cosim through Icarus |
+| `model/` | The behavioural model in Python, with its two signoff benches (`python3 -m model.agreement`, `python3 -m model.mismatch`) and the sweeps |
+| `flow/` | The logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`) |
 | `benches/` | ngspice decks for the signoff rows |
 | `signoff/` | The configurations (`readout` for the channel, `integrator` for the drawn core), the locked limits and the pending list |
-| `tests/` | The project's own tests; `tests/cases/` holds their inputs |
-| `doc/` | Design review table, design notes, the crossing record and the layout picture |
+| `tests/` | The project's own tests; `tests/cases/` holds their inputs, `tests/logic/` the cocotb logic bench, `tests/faults/` the planted faults |
+| `doc/` | Datasheet, model note, design review table, design notes, the crossing record and the layout pictures |

@@ -1,0 +1,225 @@
+# rdo_channel datasheet
+
+`rdo_channel` reads one RX column of a capacitive fingerprint array on SKY130 at 1.8 V. For the
+pixels of two adjacent TX rows (A above B) it tells whether row A couples more to the column
+(ridge-first, code 10), less (valley-first, 01) or about the same (equal, 00). It is designed
+to resolve a 2 fF difference on baselines from 0 to 58 fF, and is simulated at 0 and 58 fF.
+
+The two rows are stepped by VDD in opposite directions while the RX line sits at the virtual
+ground of a fully differential switched-capacitor integrator, so the pair's common coupling and
+the line's parasitic cancel and only VDD (C_A - C_B) is integrated. After N clocks (8 unless a
+row says otherwise) two StrongARM comparators test the output against ratiometric thresholds at the
+equivalent of +-1 fF. Each pair is read twice with the TX polarity reversed, and a ridge or valley
+code needs both reads to agree, so the integrator's own offset can turn a class into equal but
+never into the opposite class. A production self-test injects known charges with no finger
+present and flags a channel that reads wrong.
+
+The integrator core (`rdo_integrator`) is drawn. The bias, ladder, phase generator, TX drivers,
+injection cell and comparators are schematics. The sequencer and self-test are SystemVerilog,
+simulated in ngspice's d_cosim and taken through the stock OpenROAD flow on sky130hd.
+
+## Pins
+
+The SPICE subcircuit flattens the buses, so bit 1 of `code` is the port `code1` and bit 1 of the
+raw code `code1` is the port `code11`. In simulation the digital inputs are read at VDD/2, and
+the digital outputs swing from rail to rail.
+
+| Port | Direction | Meaning | Level |
+|---|---|---|---|
+| `clk` | input | Channel clock. phi2 (integration) is its high half | 0 / VDD, 2 MHz |
+| `rst_n` | input | Reset, asserted asynchronously, released on the second falling clock edge | 0 / VDD |
+| `start` | input | A rising edge starts a double read, ignored while `busy` | 0 / VDD |
+| `nint3` to `nint0` | input | Integration count N, 1 to 15, with 0 read as 16 | 0 / VDD |
+| `test_en` | input | Test mode: TX rows held at rest, injection by `inj` | 0 / VDD |
+| `inj1`, `inj0` | input | Injection in test mode: 00 none, 01 +2 fF, 10 -2 fF, 11 both capacitors (reads equal) | 0 / VDD |
+| `bist_start` | input | A rising edge runs the production self-test | 0 / VDD |
+| `tx_a`, `tx_b` | output | TX row drivers of rows A and B | steps of VDD |
+| `rx` | analog | RX column line | VCM = VDD/2 |
+| `rxd` | analog | Dummy line, with the RX line's nominal parasitic | VCM = VDD/2 |
+| `code1`, `code0` | output | Result: 10 ridge-first, 01 valley-first, 00 equal | 0 / VDD |
+| `code11`, `code10` | output | Raw comparator code of read 1 (H, L) | 0 / VDD |
+| `code21`, `code20` | output | Raw comparator code of read 2 (H, L) | 0 / VDD |
+| `valid` | output | Result ready, until the next read starts | 0 / VDD |
+| `busy` | output | A read or a self-test is running | 0 / VDD |
+| `err` | output | A raw 11 was seen in either read | 0 / VDD |
+| `bist_done` | output | Self-test finished | 0 / VDD |
+| `bist_fail` | output | A self-test read gave the wrong code or `err` | 0 / VDD |
+| `vdd`, `vss` | supply | Supply and ground | 1.62 to 1.98 V |
+
+## Operating conditions
+
+The channel is simulated and timed under the conditions below, and the characteristics hold
+there.
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Clock | 2 MHz, 50% duty |
+| Input edges | 2 ns through 1 kOhm, changed 5 to 100 ns after a rising clock edge |
+| Output load | 50 fF on each digital output, as the logic is timed |
+| RX line parasitic | 121 fF, and up to 484 fF for the parasitic rows, as two RC sections of 1 kOhm in all |
+| Dummy line | 121 fF, two RC sections of 1 kOhm in all |
+| Finger | 0 to 60 fF from each TX row to the RX line |
+| TX row load | 0.5 pF on each row besides its pixel |
+| Power-up | Supply ramp of 1 to 100 us, `rst_n` low until the clock runs, first `start` 1 us after its release |
+
+The phases run freely from power-up, so the output common-mode loop is settled before the first
+read. An RX line above 484 fF has not been simulated.
+
+## Using a read
+
+Set `nint` (and `test_en`, `inj`) and raise `start`. The edge passes one flop on the rising clock
+edge and is taken on the next falling edge, where read 1's reset clock begins. Each read is one
+reset clock, N integration clocks and one decision clock, and read 2 reverses the TX steps. `busy`
+is high from the first reset clock to the end of read 2, and `valid` then rises with `code`,
+`code1`, `code2` and `err`. For N clocks a double read takes 2 (N + 2) clocks, so `valid` rises
+10.25 to 10.75 us after `start` at N = 8, depending on where `start` falls in the clock. The
+result is held until the next `start` edge clears `valid`. `nint`, `test_en` and `inj` are
+registered at the start edge, so changing them during a read has no effect on it.
+
+| Read 1 (raw) | Read 2 (raw) | `code` |
+|---|---|---|
+| 10 | 01 | 10 ridge-first |
+| 01 | 10 | 01 valley-first |
+| any other pair | | 00 equal |
+
+The ladder's taps follow N, so the thresholds stay at the equivalent of +-1 fF at any count. A
+raw 11 is impossible on a working channel and sets `err`.
+
+In test mode (`test_en` high) the TX rows stay at rest and two injection capacitors on `rx` and
+`rxd` step instead, as the TX lines would. With no finger, `inj` = 00, 01, 10 and 11 read equal,
+ridge-first, valley-first and equal.
+
+A rising edge on `bist_start` while the channel is idle runs the production self-test: four
+double reads in test mode at N = 8, with `inj` = 00, 01, 10 and 11. `busy` stays high from the
+first read to the last, and `bist_done` then rises with `bist_fail` set if any read gave the wrong
+code or `err`. Both hold until the next self-test or reset. The pins `start`, `nint`, `test_en`
+and `inj` are ignored during a self-test, and a `start` still high at its end must fall before it
+can start a read. `code`, `code1`, `code2` and `valid` show each self-test read as it finishes.
+
+![Double read](datasheet_timing.png)
+
+The timing diagram is a transistor simulation: the signoff run's own classify deck at tt, a
++2 fF pair on the 0 fF baseline, run again by `make datasheet` with its waveforms written out.
+The rerun's printed figures must equal the run's, or the plot is not made. Read 1 integrates the
+pair upwards past +Vth, read 2 with the TX steps reversed downwards past -Vth, and the code is
+10 (ridge-first). Half the sum of the two reads is the channel's untrimmed offset.
+
+## Characteristics
+
+The table is generated from the `spec/values.csv` and `report.json` of the named signoff runs.
+Min and Max are the least and greatest value of a row over every corner and condition that it
+runs. Typ is the value at tt, the worst of its conditions there where the row runs several, and
+is empty for a row that runs at ss alone. Rows marked * are the project's own, from the design
+review, and the others are the specification's. A row that did not run or did not meet its limit
+says so in the Status column.
+
+Note that the `netlist` column of `values.csv` reads `schematic` for every simulated row, because
+signoff marks a bench as schematic when any block in it is one. Every row that names
+`rdo_integrator` runs the Magic extraction of the drawn core (capacitance only), with the other
+blocks as schematics with estimated wire loads. The Source column gives that, and `bias_startup`
+runs the bias schematic alone. The noise rows are `.noise` estimates, because ngspice has no
+periodic noise analysis.
+
+<!-- begin: generated by scripts/datasheet.py (make datasheet); edit the script, not this region -->
+Generated from `signoff run signoff/readout.toml`, finished 2026-12-22 19:35 UTC, verdict SIGNOFF FAIL, and for the drawn core from `signoff run signoff/integrator.toml`, finished 2026-12-22 19:40 UTC, verdict SIGNOFF OPEN. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, res and cap high) and ff (1.98 V, 85 C, res and cap low).
+
+| Characteristic | Row | Min | Typ | Max | Limit | Unit | Corners | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pixel pairs classified right over both reads at the typical corner, 2 fF on 0 and 58 fF baselines (transistors) | `classify_typical` | 1 | 1 | 1 | at least 1 |  | tt, 6 runs | extracted core, other blocks schematic | met |
+| Pixel pairs classified right over both reads at every corner, 2 fF on 0 and 58 fF baselines (transistors, extracted core) | `classify` | 1 | 1 | 1 | at least 1 |  | tt ss ff, 18 runs | extracted core, other blocks schematic | met |
+| Both reads finished, reset and decisions included, from start to valid at 2 MHz (transistors) | `read_time` | 10.74 | 10.74 | 10.74 | at most 11 | us | tt ss ff, 18 runs | extracted core, other blocks schematic | met |
+| Average supply current over a double read (transistors) | `supply_current` | 85.77 | 86.11 | 86.11 | at most 180 | uA | tt, 6 runs | extracted core, other blocks schematic | met |
+| Change of the output after 8 integrations at a 5 fF difference as the RX parasitic goes from 121 to 484 fF (transistors) | `parasitic` | 0.03036 | 0.03036 | 2.94 | at most 5 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
+| Input-referred noise after 8 integrations, rms (.noise estimate) | `noise` | 0.03329 | 0.03734 | 0.05072 | at most 0.1 | fF | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
+| Input-referred noise after 8 integrations, rms, stretch goal (.noise estimate) | `noise_stretch` | 0.03329 | 0.03734 | 0.05072 | at most 0.05 | fF | tt ss ff, 3 runs | extracted core, other blocks schematic | stretch, missed, gates nothing |
+| Share of 100 mismatch samples that classify 2 fF right at 1.62 V, slow corner, -20 C (model, with each sample's block offsets from transistors) | `mismatch_yield` | - | - | - | at least 0.99 |  | - | model, each sample's offsets from block runs on the extracted core | not run, pending |
+| Model against transistors on the output after 8 integrations at 2 fF on the 58 fF baseline (extracted core) | `model_agreement` | - | - | - | at most 5 | % | - | model, parameters from block runs on the extracted core | not run, pending |
+| Phase margin of the integrator's differential loop, worst of its reset and integrating configurations | `dm_stability` | 69.5 | 72.17 | 72.17 | at least 60 | deg | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
+| Phase margin of the common-mode loops (output CMFB and input common-mode loop), worst of the reset and integrating configurations | `cm_stability` | 66.63 | 69.05 | 69.05 | at least 45 | deg | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
+| Time from the supply reaching 90% to the bias current staying within 5% of its final value, for 1 us and 100 us supply ramps from zero | `bias_startup` | 0 | 0.2519 | 0.5918 | at most 20 | us | tt ss ff, 6 runs | schematic | met |
+| The production test flags a channel whose injection path is open (logic bench on the model) | `selftest_open_path` | - | - | - | at least 1 |  | - | logic bench in Icarus, analog side from the model | not run, pending |
+| Failed checks in the self-checking logic bench on the model | `logic_bench` | - | - | - | at most 0 |  | - | logic bench in Icarus, analog side from the model | not run, pending |
+| Outputs unknown after reset in Icarus | `logic_reset` | - | - | - | at most 0 |  | - | logic bench in Icarus, analog side from the model | not run, pending |
+| Routing, DRC and antenna violations left by the OpenROAD flow | `flow_violations` | - | - | - | at most 0 |  | - | routed logic (OpenROAD, sky130hd) | not run, pending |
+| Worst setup slack at the slow and fast corners with a 5% derate | `flow_setup_slack` | - | - | - | at least 0 | ns | - | routed logic (OpenROAD, sky130hd) | not run, pending |
+| Worst hold slack at the slow and fast corners with a 5% derate | `flow_hold_slack` | - | - | - | at least 0 | ns | - | routed logic (OpenROAD, sky130hd) | not run, pending |
+| Change of the output at 5 fF on the 58 fF baseline as the RX parasitic goes from 121 to 484 fF (transistors) | `parasitic_58`* | 0.08437 | 0.08437 | 2.86 | at most 5 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
+| 2 fF pairs on the 0 fF baseline classified right at nint = 4 and 15 (transistors) | `classify_nint`* | 1 | 1 | 1 | at least 1 |  | tt, 4 runs | extracted core, other blocks schematic | met |
+| Pairs of 58 fF difference on the 58 fF baseline, which drive the integrator into saturation, classified right (transistors) | `classify_saturated`* | 1 | - | 1 | at least 1 |  | ss, 2 runs | extracted core, other blocks schematic | met |
+| Test mode with no finger: inj = 00, 01, 10 and 11 read equal, ridge-first, valley-first and equal (transistors) | `inject_classify`* | 1 | 1 | 1 | at least 1 |  | tt ss ff, 12 runs | extracted core, other blocks schematic | met |
+| Differential output after 8 integrations at 5 fF, Cp = 121 fF, against the charge-transfer equation 8 dC VDD / Cint; the ladder's thresholds assume it (transistors) | `integrator_gain`* | 86.11 | 87.02 | 87.02 | 90 to 110 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | **not met** |
+| Offset of the input common-mode loop, sigma over mismatch samples; it holds the lines off VCM, which on the 58 fF baseline adds 0.07 fF of offset a mV (transistors) | `icmfb_offset`* | 0.104 | - | 0.104 | at most 2 | mV | ss, sigma of 30 samples | extracted core, other blocks schematic | met |
+| The parasitic row's change with mismatch: every one of 10 samples within the limit (transistors) | `parasitic_mismatch`* | 0.07258 | 0.8804 | 0.8804 | at most 5 | % | tt, 10 mismatch samples | extracted core, other blocks schematic | met |
+| Untrimmed offset of one read at zero difference on the 0 fF baseline, referred to the input, sigma over 20 mismatch samples (transistors) | `offset_0`* | 0.04231 | - | 0.04231 | at most 0.25 | fF | ss, sigma of 20 samples | extracted core, other blocks schematic | met |
+| Untrimmed offset of one read at zero difference on the 58 fF baseline, referred to the input, sigma over 20 mismatch samples (transistors) | `offset_58`* | 0.04444 | - | 0.04444 | at most 0.25 | fF | ss, sigma of 20 samples | extracted core, other blocks schematic | met |
+
+| Characteristic | Row | Min | Typ | Max | Limit | Unit | Corners | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Change of the core's differential output after 8 integrations at a 5 fF difference as the RX parasitic goes from 121 to 484 fF, the core driven alone (extracted core) | `core_parasitic` | 0.4909 | 0.4909 | 2.404 | at most 5 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | open, `tool:` pending |
+| Width of the drawn integrator core | `core_width`* | 43.85 | 43.85 | 43.85 | at most 50 | um | none | drawn layout | met |
+
+| Check | Cell | Result | Status |
+|---|---|---|---|
+| DRC | rdo_integrator | no violation | met |
+| LVS | rdo_integrator | 84 devices and 19 ports match | met |
+| PEX | rdo_integrator | 1409 fF and 0 resistors of wiring in build/signoff/integrator/netlists/rdo_integrator.spice | met |
+
+Rows not met in these runs, with the first sentence of their pending reason:
+
+| Row | Status | Reason |
+|---|---|---|
+| `mismatch_yield` | not run, pending | Not built: the behavioural model and its mismatch bench (model/mismatch). |
+| `model_agreement` | not run, pending | Not built: the behavioural model. |
+| `selftest_open_path` | not run, pending | Not built: rdo_selftest and the self-checking logic bench on the model. |
+| `logic_bench` | not run, pending | Not built: the self-checking logic bench on the model. |
+| `logic_reset` | not run, pending | Not built: the Icarus test of unknown outputs after reset. |
+| `flow_violations` | not run, pending | Not built: the sequencer's OpenROAD flow. |
+| `flow_setup_slack` | not run, pending | Not built: the sequencer's OpenROAD flow. |
+| `flow_hold_slack` | not run, pending | Not built: the sequencer's OpenROAD flow. |
+| `integrator_gain` | **not met** | The run gives no pending reason. |
+| `core_parasitic` | open, `tool:` pending | tool: signoff fails a row whose bench holds any cell without a layout, and the specification draws only the integrator core. |
+<!-- end: generated by scripts/datasheet.py -->
+
+The reasons in the last table are the run's own, and `signoff/pending` gives them in full.
+
+## Curves
+
+The curves are made by `scripts/datasheet_plots.py` (`make datasheet`) from the signoff run, the
+model's sweeps (`doc/model/sweeps.csv`, written by `make model-sweeps`) and the rerun above. Each
+one names its sources below the plot.
+
+![Transfer curve](datasheet_transfer.png)
+
+The transfer curve is the model's output after 8 integrations in read 1 against the pair's
+difference, with the thresholds of each corner. The points are read 1 of the transistor runs of
+the classify rows (0 and +-2 fF on both baselines, +-58 fF on 58 fF at ss). At 0 fF their
+distance from zero is read 1's untrimmed offset, which the model leaves out. Well beyond the thresholds the
+integrator saturates, and the class stays right (`classify_saturated`).
+
+![Output against the RX parasitic](datasheet_parasitic.png)
+
+The output at 5 fF as the RX line's parasitic goes from 121 to 484 fF. The lines are the model,
+and the points are the transistor runs of the `parasitic` and `parasitic_58` rows, whose changes
+the legend gives. Where the two differ, only the points are figures for the rows, and the
+model's known limits are in `doc/model.md`.
+
+![Offset over mismatch samples](datasheet_offset.png)
+
+The untrimmed offset at ss over mismatch samples: the filled bars are each sample's core offset as
+the `model_mismatch` bench takes it, and the outlines are one read of the whole channel at zero
+difference in the `offset_0` and `offset_58` rows. A 2 fF pair still reads right while the
+offset stays inside the dashed lines, which are 2 fF less the threshold of the ss classify runs.
+
+## Layout
+
+![Integrator core](rdo_integrator_layout.png)
+
+The integrator core is drawn by `layout/rdo_integrator.tcl` in Magic with the kit's device
+generators. Its width is held by `core_width` so that it tiles at the column pitch.
+
+![Channel logic](rdo_logic_layout.png)
+
+The sequencer and self-test (`rdo_logic`) are placed and routed by the stock OpenROAD flow on
+sky130hd (`flow/run.sh`).

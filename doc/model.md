@@ -1,0 +1,78 @@
+# Behavioural model of the readout channel
+
+The model in `model/` follows one read of the channel clock by clock. Each integrating clock moves a charge into the RX line and the dummy line, the integrator adds the difference to its output with the losses of a finite gain and of the input common-mode loop, and after N clocks the output meets the two comparators at the ladder's thresholds. Two reads with opposite polarity go through the decision table. Every number in it comes from a block simulation at the signoff corner or from a capacitor in the netlists that signoff simulates, so the model moves with the corner, with a mismatch sample and with a planted fault.
+
+## Terms
+
+The charge of one clock is `q = VDD (C_A - C_B)` into the RX line in read 1 and its negative in read 2. In test mode the TX rows stay at rest and each injection capacitor steps by the ladder's injection levels, `q = Cinj (vinjh - vinjl)`, with the sign of the polarity as the TX has it. The lines are `C_L = Cp + C_A + C_B + Cinj + C_wire` and `C_D = Cd + Cinj + C_wire`, where `C_wire` is the extraction's own capacitance on the core's rx pin.
+
+The integrator conserves differential charge each clock:
+
+    Cfb (vd[k] - vd[k-1]) = q_rx - q_rxd - (C_L - C_D) m[k] - (C_L + C_D)/2 d_end[k] - (Cfb + C_s)(d[k] - d[k-1])
+
+Here `d = vd / A` is the summing nodes' difference at a gain A measured at those nodes, `d_end` the same when phi2 ends (the step not quite settled), and `m = R Q_cm` the summing nodes' mean, with R the input common-mode loop's residual against the common-mode charge that it holds. The lines take `C_L x` away each phi1, which is what makes finite gain and the loop's residual depend on the RX parasitic. The output is clipped at the swing that the hold run measured.
+
+The feedback capacitance is the schematic's Cint plus what the layout adds beside it. We take Cint from the schematic netlist (`build/netlist/rdo_integrator.spice`) and never from the extraction, because the design's capacitors are the schematic's and the extraction only tells us about the wiring. The layout adds two things: the extraction's plain capacitors between a summing node and its own output, less those to the opposite output, and the extra edge of drawing each Cint as 2 x 2 squares instead of one. For the current core at tt this is 149.6 fF of Cint and 15.3 fF from the layout, close to the 20 fF in `doc/notes/layout-extracted-gain.md`. `C_s` is every other capacitance on the summing node (offset storage, loop capacitors, wiring), with the other summing node counted twice.
+
+The ladder gives `thp - thn` for each of the 16 taps, ideally `2 N VDD / 300`, and the tap error is the measured threshold at tap 8 against that. Comparator H fires when `vd > th + Vos_H`, L when `-vd > th + Vos_L`. The decision table is the sequencer's: raw codes 10 then 01 give 10, 01 then 10 give 01, any other pair gives 00, and a raw 11 in either read sets `err`.
+
+The untrimmed offset is not predicted. The zero-difference read on transistors measures it, and the model adds it as `N VDD offset_ff / Cint`, the referral of the offset rows. It keeps its sign in both reads, so it can turn a class into equal but never into the opposite one (`tests/test_model_equations.py` sweeps it from -3 to +3 fF).
+
+Noise (`model/noise.py`) is kT/C of both lines each clock plus the OTA's sampled noise in phi2, in reset and on the input common-mode loop, as the `.noise` bench (`benches/noise.sp`) prints them. `make model-sweeps` takes those figures from the noise bench's own runs. Like that bench's figure, it is an estimate from `.noise`, and only the sweeps' yields use it.
+
+## Where each parameter comes from
+
+| Parameter | Run | What is measured |
+|---|---|---|
+| `c_int`, `c_int_layout`, `c_summing`, `c_rx_switch`, `c_inject` | `model_mim` (generated AC deck) | every MIM size of the schematic, the extraction and the injection cell at the corner; plain capacitors read from the signoff netlist |
+| `thresholds`, `v_inject` | `benches/model_references.sp` | the ladder's operating point with each tap selected alone |
+| `offset_high`, `offset_low` | `benches/model_references.sp` | each comparator's trip point at tap 8, bisection to 0.2 mV, on the real ladder |
+| `gain_settled`, `gain_phi2`, `icm_residual`, `swing_high`, `swing_low` | `benches/model_hold.sp` | the core held in phi2 with its bias, ladder and comparator loads: a differential charge step (summing nodes against output, settled and 240 ns after), a common-mode step (mean against charge), steps past either rail |
+| untrimmed offset | `benches/model_read.sp` at zero difference | one read of the channel's analog blocks with the offset bench's stimulus |
+
+The block decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they run the corner's models and the extracted core. The benches name all seven analog cells in `cell`, so that signoff supplies each one's netlist. The stimulus values (Cp = 121 fF, the baselines, dC, N = 8, the 2 MHz clock) are the benches' own and are passed to the decks. Their measurements are in `benches/model_*_measure.inc`, with known-answer decks in `tests/cases/model_*_known.sp`.
+
+## Benches
+
+`model` (`python3 -m model.agreement`) runs the block simulations, a read at 2 fF on the 58 fF baseline on transistors and the same read at zero difference for the offset. It prints `agreement_pct` (model against transistors), `gain_pct` (the model's output without offset against `8 dC VDD / Cint`), both outputs in mV, the offset and the capacitances. It also writes `params.json` in its run folder, which `make model-sweeps` reads.
+
+`model_mismatch` (`python3 -m model.mismatch`) runs the same block simulations with the sample's mismatch and the zero-difference reads on the 0 and 58 fF baselines. The model then reads the six pairs of the classify rows twice each, with each baseline's own offset, and prints `correct` with the offsets, both comparators' offsets and the tap error. Each block run draws its own mismatch from the sample's seed, which is a fair sample of the channel because the blocks' mismatches are independent.
+
+The planted fault `cint_size_model` resizes the schematic's Cint to 7.5 um while the layout keeps 8.5 um. The model then takes 117 fF and the transistors still run the drawn 150 fF, so the agreement row fails.
+
+## Results
+
+All runs are `signoff sim signoff/readout.toml BENCH --corner X` on the extracted core of the committed layout, unless the table says otherwise.
+
+| Run | Corner | Figure | Source |
+|---|---|---|---|
+| `model` | tt | agreement 1.44%, gain 81.2%, model 192.0 mV, transistors 189.3 mV, offset 0.37 fF | model against extracted core |
+| `model` | ss | agreement 1.59%, gain 80.6%, model 150.5 mV, transistors 148.2 mV, offset 0.37 fF | model against extracted core |
+| `model` | ff | agreement 1.25%, gain 80.3%, model 238.2 mV, transistors 235.2 mV, offset 0.35 fF | model against extracted core |
+| `model`, `cint_size.patch` applied and `make all` | tt | agreement 19.6% (row fails), gain 77.5%, Cint 117 fF | model against extracted core |
+| `model`, core redrawn with rx and rxd kept from clocks | ss, ff | agreement 2.06% and 1.70%, offset 0.11 and 0.10 fF | model against extracted core |
+| `model_mismatch --samples 100` | ss | yield 0.94 (94 of 100) | model, offsets from the extracted core |
+
+The mismatch run gave these spreads at ss over its 100 samples:
+
+| Figure | Mean | Sigma | Range |
+|---|---|---|---|
+| Offset, 0 fF baseline | 0.261 fF | 0.046 fF | 0.157 to 0.351 fF |
+| Offset, 58 fF baseline | 0.370 fF | 0.047 fF | 0.261 to 0.465 fF |
+| Comparator H | 0.17 mV | 3.15 mV | -8.7 to 7.5 mV |
+| Comparator L | 0.67 mV | 3.01 mV | -5.8 to 6.9 mV |
+| Tap error at tap 8 | -0.10% | 0.74% | -1.9 to 1.9% |
+
+All six failing samples fail on read 2 of the ridge-first pair on the 58 fF baseline, with an offset of 0.40 to 0.46 fF and comparator L late by 2.4 to 6.0 mV. At ss the model's gain on that baseline is 80.6% of `8 dC VDD / Cint`, so a 2 fF pair gives 123 mV against a threshold of 86.5 mV, 36 mV of margin. The mean offset of 0.37 fF (76 mV per fF at the output) takes 28 mV of it and comparator L's mean another 0.7 mV, which leaves about 7.5 mV, or 1.6 sigma of the offset's and comparator L's combined spread (4.7 mV). That predicts about 5% of failures, as seen. The offset rows bound only the offset's sigma, so the mean offset does not show there.
+
+A sample costs 70 to 107 s of CPU (mean 86 s) on a machine shared with other runs: about 10 s for the references, 14 s for the hold run and 2 x 25 to 30 s for the reads. The `model` bench costs 75 to 105 s a corner.
+
+Signoff runs a bench once for rows with the same samples and corners: two rows on one command bench with `samples = 4` made four runs, not eight. The rows `offset_0` and `offset_58` could therefore take `model_mismatch.offset_0_ff` and `offset_58_ff` with `samples = 100` at ss, which are the offset bench's figures from the same stimulus, and the offset bench's 40 runs would leave CI.
+
+## Known limits
+
+The model reads the output's change with the RX parasitic at 5 fF as about 7 to 9% from 121 to 484 fF, where the transistors read under 3%. On transistors the summing nodes' mean sits about 1 mV below VCM during a read, set by the reset clock's coupling onto the input common-mode loop, and on the RX side it nearly cancels the differential share, so the RX line carries little away at any Cp. The hold run does not see that offset, and the measured offset is taken at Cp = 121 fF only, so the model's parasitic curve in `doc/model/sweeps.csv` is pessimistic and is not a figure for the parasitic rows.
+
+The offset reads use the whole 8 us read of the offset bench. A shorter settle before the read (reset released 1 or 1.5 us earlier) moved the offsets by up to 0.1 fF from sample to sample, and a core deck with MIM loads in place of the comparators moved them by 0.07 fF, so neither was kept. The sample therefore costs more than the minute that was its budget.
+
+The committed `doc/model/sweeps.csv` uses only 3 mismatch runs a corner for the offsets' spread (`make model-sweeps MODEL_SWEEP_MISMATCH=3`), so its yields are a check of the flow and not a yield figure; the 100-sample run above is. It was made while the core's layout was being redrawn, and its ss and ff corners carry a failed row because the GDS changed during their runs. It must be made again once the layout is settled.
