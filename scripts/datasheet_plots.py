@@ -432,37 +432,17 @@ def rerun(run, out, values):
 # Driver
 
 def margin_at_ss(run, values):
-    """How far an offset may go before a 2 fF pair reads equal, from the ss runs' threshold."""
-    thresholds = [run_figures(run, "classify", value.where, ["threshold_ff"])["threshold_ff"]
-                  for value in values if value.row == "classify" and corner_of(value.where) == "ss"]
-    if not thresholds:
-        raise DatasheetError(f"{run}: no classify run at ss")
-    return 2.0 - max(thresholds)
-
-
-def channel_offsets(run, values):
-    """One read's offset at zero difference in each mismatch sample of the offset rows."""
-    found = {}
-    for row, base in (("offset_0", "0"), ("offset_58", "58")):
-        if not any(value.row == row for value in values):
-            raise DatasheetError(f"{run}: no {row} row in values.csv")
-        folders = sorted((Path(run) / "spec" / "offset").glob(f"ss_base_ff_{base}_sample_*"))
-        if not folders:
-            raise DatasheetError(f"{run}/spec/offset: no samples on the {base} fF baseline")
-        found[f"channel, one read, {base} fF base"] = [
-            sample_figure(folder, "offset_ff") for folder in folders]
-    return found
-
-
-def sample_figure(folder, name):
-    log = folder / "run.log"
-    if not log.is_file():
-        raise DatasheetError(f"{folder}: no run.log")
-    figures = parse_figures(log.read_text(errors="replace"), log)
-    if name not in figures:
-        raise DatasheetError(f"{log}: no {name}")
-    return figures[name]
-
+    """How far an offset may go before a 2 fF pair reads equal: the smallest measured signal less
+    the threshold, over the ss runs of the classify row, both in fF at the input."""
+    margins = []
+    for value in values:
+        if value.row != "classify" or corner_of(value.where) != "ss" or "delta_ff=0" in value.where.split():
+            continue
+        figures = run_figures(run, "classify", value.where, ["signal_ff", "threshold_ff"])
+        margins.append(abs(figures["signal_ff"]) - figures["threshold_ff"])
+    if not margins:
+        raise DatasheetError(f"{run}: no classify run at ss with a 2 fF pair")
+    return min(margins)
 
 def run_label(run):
     report = Path(run) / "report.json"
@@ -517,10 +497,10 @@ def main(argv=None):
 
     def offset():
         model = offset_samples(mismatch, ["offset_0_ff", "offset_58_ff"])
-        plot_offset({"model_mismatch core, 0 fF base": model["offset_0_ff"],
-                     "model_mismatch core, 58 fF base": model["offset_58_ff"]},
-                    channel_offsets(run, values), margin_at_ss(run, values), out / PLOTS["offset"],
-                    f"the {label}, benches model_mismatch and offset")
+        plot_offset({"one read on transistors, 0 fF base": model["offset_0_ff"],
+                     "one read on transistors, 58 fF base": model["offset_58_ff"]},
+                    {}, margin_at_ss(run, values), out / PLOTS["offset"],
+                    f"the {label}, bench model_mismatch")
 
     def timing():
         wave = ROOT / arguments.wave

@@ -221,10 +221,10 @@ def test_parasitic_points():
     assert plots.parasitic_points(RUN, rows, "parasitic_58") == {"tt": (400.0, 400.3, 0.08)}
 
 
-def test_margin_takes_the_largest_ss_threshold():
+def test_margin_takes_the_smallest_ss_signal_less_threshold():
     rows = datasheet.read_values(RUN / "spec" / "values.csv")
-    assert plots.margin_at_ss(RUN, rows) == pytest.approx(2.0 - 1.14)
-    assert plots.margin_at_ss(RUN, list(reversed(rows))) == pytest.approx(2.0 - 1.14)
+    assert plots.margin_at_ss(RUN, rows) == pytest.approx(1.55 - 1.14)
+    assert plots.margin_at_ss(RUN, list(reversed(rows))) == pytest.approx(1.55 - 1.14)
 
 
 def test_run_folder_missing_fails():
@@ -237,8 +237,6 @@ def test_run_folder_missing_fails():
 def test_offset_samples():
     found = plots.offset_samples(CASES / "datasheet_mismatch", ["offset_0_ff", "offset_58_ff"])
     assert found == {"offset_0_ff": [0.15, 0.27], "offset_58_ff": [0.31, 0.42]}
-    assert plots.channel_offsets(RUN, datasheet.read_values(RUN / "spec" / "values.csv")) == {
-        "channel, one read, 0 fF base": [0.23, 0.21], "channel, one read, 58 fF base": [0.33, 0.36]}
     with pytest.raises(DatasheetError, match="no tap_error_pct"):
         plots.offset_samples(CASES / "datasheet_mismatch", ["tap_error_pct"])
     with pytest.raises(DatasheetError, match="no per-sample runs"):

@@ -42,37 +42,49 @@ The planted fault `cint_size_model` resizes the schematic's Cint to 7.5 um while
 
 ## Results
 
-All runs are `signoff sim signoff/readout.toml BENCH --corner X` on the extracted core of the committed layout, unless the table says otherwise.
+The figures of the current core are from the `signoff run signoff/readout.toml` of `.ci/run` on a
+clean clone of commit 1ec6e9a (2026-12-22), on the extracted core. The earlier rows, marked as
+such, are `signoff sim signoff/readout.toml BENCH --corner X` on the first drawn core, whose RX
+line took unequal clock coupling (`doc/notes/layout-line-clock-coupling.md`).
 
 | Run | Corner | Figure | Source |
 |---|---|---|---|
-| `model` | tt | agreement 1.44%, gain 81.2%, model 192.0 mV, transistors 189.3 mV, offset 0.37 fF | model against extracted core |
-| `model` | ss | agreement 1.59%, gain 80.6%, model 150.5 mV, transistors 148.2 mV, offset 0.37 fF | model against extracted core |
-| `model` | ff | agreement 1.25%, gain 80.3%, model 238.2 mV, transistors 235.2 mV, offset 0.35 fF | model against extracted core |
-| `model`, `cint_size.patch` applied and `make all` | tt | agreement 19.6% (row fails), gain 77.5%, Cint 117 fF | model against extracted core |
-| `model`, core redrawn with rx and rxd kept from clocks | ss, ff | agreement 2.06% and 1.70%, offset 0.11 and 0.10 fF | model against extracted core |
-| `model_mismatch --samples 100` | ss | yield 0.94 (94 of 100) | model, offsets from the extracted core |
+| `model` | tt | agreement 1.91%, gain 81.3%, model 167.5 mV, transistors 164.3 mV, offset 0.115 fF | model against extracted core |
+| `model` | ss | agreement 2.06%, gain 80.7%, model 131.3 mV, transistors 128.6 mV, offset 0.114 fF | model against extracted core |
+| `model` | ff | agreement 1.70%, gain 80.4%, model 207.2 mV, transistors 203.8 mV, offset 0.097 fF | model against extracted core |
+| fault `cint_size_model` | tt, ss, ff | agreement 22.6 to 22.9% (row fails, fault caught) | model against extracted core |
+| `model_mismatch`, 100 samples | ss | yield 1.00 (100 of 100) | model, offsets from the extracted core |
+| `model_mismatch`, 100 samples, first drawn core | ss | yield 0.94 (94 of 100) | model, offsets from the extracted core |
 
 The mismatch run gave these spreads at ss over its 100 samples:
 
 | Figure | Mean | Sigma | Range |
 |---|---|---|---|
-| Offset, 0 fF baseline | 0.261 fF | 0.046 fF | 0.157 to 0.351 fF |
-| Offset, 58 fF baseline | 0.370 fF | 0.047 fF | 0.261 to 0.465 fF |
-| Comparator H | 0.17 mV | 3.15 mV | -8.7 to 7.5 mV |
-| Comparator L | 0.67 mV | 3.01 mV | -5.8 to 6.9 mV |
+| Offset, 0 fF baseline | 0.014 fF | 0.049 fF | -0.103 to 0.140 fF |
+| Offset, 58 fF baseline | 0.103 fF | 0.051 fF | -0.017 to 0.242 fF |
+| Comparator H | 0.17 mV | 3.14 mV | -8.7 to 7.5 mV |
+| Comparator L | 0.67 mV | 2.99 mV | -5.8 to 6.9 mV |
 | Tap error at tap 8 | -0.10% | 0.74% | -1.9 to 1.9% |
 
-All six failing samples fail on read 2 of the ridge-first pair on the 58 fF baseline, with an offset of 0.40 to 0.46 fF and comparator L late by 2.4 to 6.0 mV. At ss the model's gain on that baseline is 80.6% of `8 dC VDD / Cint`, so a 2 fF pair gives 123 mV against a threshold of 86.5 mV, 36 mV of margin. The mean offset of 0.37 fF (76 mV per fF at the output) takes 28 mV of it and comparator L's mean another 0.7 mV, which leaves about 7.5 mV, or 1.6 sigma of the offset's and comparator L's combined spread (4.7 mV). That predicts about 5% of failures, as seen. The offset rows bound only the offset's sigma, so the mean offset does not show there.
+On the first drawn core the offset's mean was 0.261 fF on 0 fF and 0.370 fF on 58 fF, with the
+same sigma. All six failing samples failed on read 2 of the ridge-first pair on the 58 fF
+baseline. At ss the model's gain on that baseline is 80.6% of `8 dC VDD / Cint`, so a 2 fF pair
+gives 123 mV against a threshold of 86.5 mV, 36 mV of margin, and the mean offset (76 mV per fF
+at the output) took 28 mV of it, which left 1.6 sigma. With the lines balanced the mean offset
+on 58 fF takes about 8 mV, and the margin is about 6 sigma. The offset rows bound only the
+offset's sigma, so the mean offset does not show there.
 
-A sample costs 70 to 107 s of CPU (mean 86 s) on a machine shared with other runs: about 10 s for the references, 14 s for the hold run and 2 x 25 to 30 s for the reads. The `model` bench costs 75 to 105 s a corner.
+A sample costs 69 to 124 s of CPU (mean 91 s in the CI run): about 10 s for the references, 14 s
+for the hold run and 2 x 25 to 30 s for the reads. The `model` bench costs 75 to 105 s a corner.
 
-Signoff runs a bench once for rows with the same samples and corners: two rows on one command bench with `samples = 4` made four runs, not eight. The rows `offset_0` and `offset_58` could therefore take `model_mismatch.offset_0_ff` and `offset_58_ff` with `samples = 100` at ss, which are the offset bench's figures from the same stimulus, and the offset bench's 40 runs would leave CI.
+Signoff runs a bench once for rows with the same samples and corners, so the rows `offset_0` and
+`offset_58` take `model_mismatch.offset_0_ff` and `offset_58_ff` over the same 100 samples, from
+the offset bench's own stimulus.
 
 ## Known limits
 
-The model reads the output's change with the RX parasitic at 5 fF as about 7 to 9% from 121 to 484 fF, where the transistors read under 3%. On transistors the summing nodes' mean sits about 1 mV below VCM during a read, set by the reset clock's coupling onto the input common-mode loop, and on the RX side it nearly cancels the differential share, so the RX line carries little away at any Cp. The hold run does not see that offset, and the measured offset is taken at Cp = 121 fF only, so the model's parasitic curve in `doc/model/sweeps.csv` is pessimistic and is not a figure for the parasitic rows.
+The model reads the output's change with the RX parasitic at 5 fF as about 7 to 9% from 121 to 484 fF, where the transistors read 0.4 to 5.1% in the CI run (and 14 to 15% with the difference on pixel B). The hold run sees the input common-mode loop's residue only in its small-signal settling, not the offset of the summing nodes' mean during a read, and the measured offset is taken at Cp = 121 fF only, so the model's parasitic curve in `doc/model/sweeps.csv` is not a figure for the parasitic rows.
 
 The offset reads use the whole 8 us read of the offset bench. A shorter settle before the read (reset released 1 or 1.5 us earlier) moved the offsets by up to 0.1 fF from sample to sample, and a core deck with MIM loads in place of the comparators moved them by 0.07 fF, so neither was kept. The sample therefore costs more than the minute that was its budget.
 
-The committed `doc/model/sweeps.csv` uses only 3 mismatch runs a corner for the offsets' spread (`make model-sweeps MODEL_SWEEP_MISMATCH=3`), so its yields are a check of the flow and not a yield figure; the 100-sample run above is. It was made while the core's layout was being redrawn, and its ss and ff corners carry a failed row because the GDS changed during their runs. It must be made again once the layout is settled.
+`doc/model/sweeps.csv` is made by `make model-sweeps` outside CI, with 20 mismatch runs a corner for the offsets' spread and 1000 model samples for each yield; its header names the runs and the core's GDS that made it.
