@@ -57,7 +57,7 @@ rc2 c2_src c2 1k
 rc2b c2b_src c2b 1k
 
 * Cell under test with its line loads: RX 121 fF + 116 fF of pixels, dummy 121 fF
-XCRX rx vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
+XCRX rx vss sky130_fd_pr__cap_mim_m3_1 W=10.74 L=10.74 MF=1 m=1
 XCRXD rxd vss sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 MF=1 m=1
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
 

@@ -8,7 +8,7 @@
 .options sparse
 
 * Line loads: RX 121 fF + 116 fF of pixels, dummy 121 fF (kit MIM, 2 fF/um2 over (w + 0.15)^2)
-.param crx_w=9.85 crxd_w=7.6
+.param crx_w=10.74 crxd_w=7.6
 
 * The lines' and Cint's capacitance at the corner's MIM parameters, in fF, as nodes for the control
 * section, which refers the charge noise through them

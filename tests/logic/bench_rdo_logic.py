@@ -382,34 +382,24 @@ async def pins_changed_mid_read(dut):
         for name, value in pins.items():
             getattr(dut, name).value = value
 
-    # nint lowered below the running count, and raised
-    for new_nint in (3, 15, 0):
-        dut.nint.value = 8
-        cocotb.start_soon(change_later(6, nint=new_nint))
-        label = f"nint 8 changed to {new_nint} mid-read"
+    async def read_with_change(label, delay_clocks, pins, **sequence):
+        cocotb.start_soon(change_later(delay_clocks, **pins))
         result = await read(dut, standin, check, label=label)
         if result["t_valid"] is not None:
-            check_sequence(check, result, 8, label)
+            check_sequence(check, result, 8, label, **sequence)
             check(result["code"] == RIDGE, f"{label}: code {result['code']}")
         await clocks(dut, 2)
 
+    # nint lowered below the running count, and raised
+    for new_nint in (3, 15, 0):
+        dut.nint.value = 8
+        await read_with_change(f"nint 8 changed to {new_nint} mid-read", 6, {"nint": new_nint})
+
     # test_en and inj changed mid-read, both ways
     dut.nint.value = 8
-    cocotb.start_soon(change_later(5, test_en=1, inj=2))
-    label = "test_en raised mid-read"
-    result = await read(dut, standin, check, label=label)
-    if result["t_valid"] is not None:
-        check_sequence(check, result, 8, label)
-        check(result["code"] == RIDGE, f"{label}: code {result['code']}")
-    await clocks(dut, 2)
-
+    await read_with_change("test_en raised mid-read", 5, {"test_en": 1, "inj": 2})
     dut.inj.value = 1
-    cocotb.start_soon(change_later(5, test_en=0, inj=0))
-    label = "test_en lowered mid-read"
-    result = await read(dut, standin, check, label=label)
-    if result["t_valid"] is not None:
-        check_sequence(check, result, 8, label, test_mode=True, inj=1)
-        check(result["code"] == RIDGE, f"{label}: code {result['code']}")
+    await read_with_change("test_en lowered mid-read", 5, {"test_en": 0, "inj": 0}, test_mode=True, inj=1)
     check_clean(check, standin)
     check.close()
 

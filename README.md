@@ -45,8 +45,8 @@ in SIGNOFF OPEN, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and r
 | read_time: start to valid | at most 11 us | 10.742 us | all | extracted core | met |
 | supply_current: average over a double read | at most 180 uA | 86.1 uA | tt | extracted core | met |
 | parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 5.09% | ff | extracted core | **missed**, pending |
-| noise: input-referred, 8 integrations | at most 0.1 fF | 0.051 fF | ss | extracted core (.noise estimate) | met |
-| noise_stretch | at most 0.05 fF | 0.051 fF | ss | extracted core (.noise estimate) | missed (stretch, gates nothing) |
+| noise: input-referred, 8 integrations | at most 0.1 fF | 0.058 fF | ss | extracted core (.noise estimate) | met |
+| noise_stretch | at most 0.05 fF | 0.058 fF | ss | extracted core (.noise estimate) | missed (stretch, gates nothing) |
 | mismatch_yield: 2 fF classified right, 100 samples | at least 0.99 | 1.00 | ss | model, offsets from the extracted core | met |
 | model_agreement: output after 8 integrations, 2 fF on 58 fF | at most 5% | 2.06% | ss | model against extracted core | met |
 | dm_stability: differential loop phase margin | at least 60 deg | 69.5 deg | ss | extracted core | met |
@@ -73,6 +73,12 @@ in SIGNOFF OPEN, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and r
 tt, ss and ff over 1000 model samples, with the offsets' spread from 20 mismatch runs a corner;
 its transfer curve, parasitic sweep and the offset histogram of the CI run are the curves of
 `doc/datasheet.md`.
+
+The noise rows are from `signoff sim signoff/readout.toml noise` of 2026-12-23, after the noise and
+loop benches' RX load was corrected from 200 fF to the 237 fF (121 fF plus 116 fF of pixels) that
+their comments name; the CI run above read 0.051 fF with the smaller load, and the loop rows did
+not move. `doc/datasheet.md` still carries the CI run's 0.051 fF until `make datasheet` runs on
+a newer signoff run.
 
 The logic's flow reports 4.5 uA at tt (8.1 uW at 1.8 V with every net but the clock toggling once
 in ten clocks), which d_cosim does not draw; with it the channel takes about 90.6 uA at tt.
