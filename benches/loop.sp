@@ -15,7 +15,7 @@
 .csparam window={window}
 
 * Step sizes: source steps (V) into kit MIM capacitors, each a few mV at the loop's output
-.param q_line=50m q_out=150m q_vcm=150m
+.param q_line=50m q_out=150m v_vcm=3m
 
 * Supplies
 vsup vdd_src 0 pwl(0 0 1u {vdd})
@@ -68,7 +68,9 @@ xcmpl outn outp thp thn cmpclk p1 p1b ql qlb vdd vss rdo_comparator
 
 * Charge steps. Lines: opposite charges for the differential loop, then equal ones for the input
 * common-mode loop. Outputs: equal charges for the CMFB, opposite ones in reset, equal ones again.
-* VCM: the reference of the input common-mode loop in reset.
+* VCM: the reference of the input common-mode loop in reset. A source at the ladder's own level
+* holds it through 1 kOhm and steps it by 3 mV, so the step stays and rises in 2 ns: through
+* the ladder's 14 kOhm and 2.4 pF a charge kick would decay in 33 ns, faster than the loop rings.
 vqrx qrx_src 0 pwl(0 0 {t_integrating_dm} 0 {t_integrating_dm + 2n} {q_line}
 + {t_integrating_icmfb} {q_line} {t_integrating_icmfb + 2n} {2 * q_line})
 vqrxd qrxd_src 0 pwl(0 0 {t_integrating_dm} 0 {t_integrating_dm + 2n} {-q_line}
@@ -77,17 +79,16 @@ vqop qop_src 0 pwl(0 0 {t_integrating_cmfb} 0 {t_integrating_cmfb + 2n} {q_out}
 + {t_reset_dm} {q_out} {t_reset_dm + 2n} {2 * q_out} {t_reset_cmfb} {2 * q_out} {t_reset_cmfb + 2n} {3 * q_out})
 vqon qon_src 0 pwl(0 0 {t_integrating_cmfb} 0 {t_integrating_cmfb + 2n} {q_out}
 + {t_reset_dm} {q_out} {t_reset_dm + 2n} 0 {t_reset_cmfb} 0 {t_reset_cmfb + 2n} {q_out})
-vqcm qcm_src 0 pwl(0 0 {t_reset_icmfb} 0 {t_reset_icmfb + 2n} {q_vcm})
+vqcm qcm_src 0 pwl(0 0 1u {vdd / 2} {t_reset_icmfb} {vdd / 2} {t_reset_icmfb + 2n} {vdd / 2 + v_vcm})
 rqrx qrx_src qrx 1k
 rqrxd qrxd_src qrxd 1k
 rqop qop_src qop 1k
 rqon qon_src qon 1k
-rqcm qcm_src qcm 1k
+rqcm qcm_src vcm 1k
 XCQRX rx qrx sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 XCQRXD rxd qrxd sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 XCQOP outp qop sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 XCQON outn qon sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-XCQCM vcm qcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 
 .tran 0.5n {t_reset_icmfb + window + 10n}
 

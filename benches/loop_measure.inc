@@ -75,12 +75,12 @@ foreach loop integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cm
 end
 set loops = ( integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cmfb )
 
-* Step into VCM in reset. The ladder shares VCM's charge with its threshold capacitors within
-* about 10 ns and then lets it decay, so the input common-mode loop is read against VCM itself,
-* from 10 ns after the edge, and its decrement is taken one lobe later, once VCM's fast part has
-* gone. Dividing by VCM stretches the ringing by VCM's own decay between the two lobes, which the
-* decrement gives back. The loop auto-zeroes in reset, so it must follow VCM; one that does not
-* has no margin to print, and the common-mode figure is then left out so that its row fails.
+* Step into VCM in reset. The bench steps VCM through a resistor, so after the ladder's RC of some
+* ten ns VCM stays moved; the input common-mode loop is read against VCM itself, from 10 ns after
+* the edge. VCM's rise filters the first lobe, so the decrement is taken one lobe later, between
+* the second and third lobes of that ratio's slope. The loop auto-zeroes in reset, so it must
+* follow VCM; one that does not has no margin to print, and the common-mode figure is then left
+* out so that its row fails.
 let t_start = t_reset_icmfb
 let t_before = t_start - 20e-9
 let t_stop = t_start + window
@@ -103,12 +103,15 @@ if follows
   meas tran back_reset_icmfb min slope_reset_icmfb from=$&t_main to=$&t_stop
   meas tran t_back_reset_icmfb min_at slope_reset_icmfb from=$&t_main to=$&t_stop
   let t_back = t_back_reset_icmfb
-  meas tran next_reset_icmfb max slope_reset_icmfb from=$&t_back to=$&t_stop
-  meas tran t_next_reset_icmfb max_at slope_reset_icmfb from=$&t_back to=$&t_stop
-  meas tran vcm_back find vcm_moved at=$&t_back
-  let t_next = t_next_reset_icmfb
-  meas tran vcm_next find vcm_moved at=$&t_next
-  let decrement_reset_icmfb = -next_reset_icmfb / back_reset_icmfb * vcm_next / vcm_back
+  * An overdamped loop falls all the way to the window's end: its steepest fall is at the end
+  * and no later lobe follows, so there is no ringing to resolve and the bound is printed
+  let t_last = t_stop - 20e-9
+  if t_back lt t_last
+    meas tran next_reset_icmfb max slope_reset_icmfb from=$&t_back to=$&t_stop
+    let decrement_reset_icmfb = -next_reset_icmfb / back_reset_icmfb
+  else
+    let decrement_reset_icmfb = 0
+  end
   set loops = ( $loops reset_icmfb )
 else
   echo "reset_icmfb: icm does not follow VCM in reset"

@@ -6,7 +6,8 @@
 .include $ROOT/spice/rdo_channel.spice
 .include $ROOT/benches/analog_read.inc
 
-.tran 1n 8u 0 5n
+* 10 ns steps: against 5 ns the read moves by 0.02 to 0.04 mV (under 0.001 fF) in a fifth less time
+.tran 1n 8u 0 10n
 
 * The comparators fire on the clock's rising edge at 8 us; the output is taken 50 ns before
 .csparam t_sample=7.95u

@@ -11,7 +11,8 @@
 .param crx_w=10.74 crxd_w=7.6
 
 * The lines' and Cint's capacitance at the corner's MIM parameters, in fF, as nodes for the control
-* section, which refers the charge noise through them
+* section, which refers the charge noise through them. Cint is the 150 fF that the ladder's
+* thresholds assume (8.5 um), which the core makes from an 8.0 um MIM and the wiring beside it.
 .param mim_dw={sw_cap_mim_dw * 1e6}
 vpcrx pcrx 0 {sw_cap_mim_ca * 1e15 * (crx_w + mim_dw) * (crx_w + mim_dw)}
 vpcrxd pcrxd 0 {sw_cap_mim_ca * 1e15 * (crxd_w + mim_dw) * (crxd_w + mim_dw)}

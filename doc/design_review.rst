@@ -8,7 +8,9 @@ architecture, so it was reviewed in turn before it was built, by simulation of t
 reset clock (R4-1 to R4-5). Each finding that holds is listed here with the case that fails
 without its fix, and the run that covers it. Rows marked *pending* name a part that is not
 built yet; they stand in ``signoff/pending``. The first drawn core's layout offset, found by the
-model's mismatch bench, is described in ``doc/notes/layout-line-clock-coupling.md``.
+model's mismatch bench, is described in ``doc/notes/layout-line-clock-coupling.md``. Measurements
+of the drawn core with the parasitic deck added R5-1 to R5-3
+(``doc/notes/layout-floating-node-coupling.md``).
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +65,7 @@ model's mismatch bench, is described in ``doc/notes/layout-line-clock-coupling.m
      - Open-loop gain of at least 1000 designed; GBW of at least 27 MHz.
      - ``parasitic``, project row ``integrator_gain`` and ``classify``. The 5.0 to 5.4% first
        measured came from the comparators' input filter, not the OTA's gain (R4-2). On the
-       extracted core ``integrator_gain`` reads about 82% and stays open in ``signoff/pending``.
+       extracted core the gain read 81 to 82% until R5-1 to R5-3.
    * - DR-07
      - A two-flop synchroniser on the falling edge for ``start`` adds up to 1 us and breaks 11 us.
      - minor
@@ -173,4 +175,31 @@ model's mismatch bench, is described in ``doc/notes/layout-line-clock-coupling.m
      - Faster integrating loop (tail 5 uA, 200 fF return capacitors) and the CMFB start-up fix
        of R4-2.
      - ``parasitic`` at ss; the crossing runs (``doc/crossings.md``).
-
+   * - R5-1
+     - On the drawn core the summing nodes followed the output by 1/110 and their mean sat 1 to
+       2 mV off VCM, because 2.3 to 2.9 fF from each output reached the opposite OTA gate along
+       the auto-zero switches' risers, 2.1 fF from the loop's output reached its sense node, and
+       reset's edges reached the loop's two stored nodes and VCM unequally. Each phi2 the
+       lines keep C_line times that error, and the 363 fF between RX and the dummy line made the
+       parasitic change 14 to 15% with the difference on pixel B.
+     - serious
+     - Auto-zero and reset switches in rows of their own, floating gates on the lowest tracks
+       and kept a track away from outputs and the CMFB's nodes; each auto-zero switch has an
+       always-off dummy to the other output, and ms and mr carry the same four devices, so
+       what one stored node picks up its partner picks up too; VCM is a quiet net.
+     - ``parasitic``, ``parasitic_58`` and project rows ``parasitic_negative`` and
+       ``parasitic_mismatch`` on the extracted core.
+   * - R5-2
+     - The ladder's 221 kOhm left VCM at 55 kOhm: the reset-time load and each clock's line
+       charge moved it by 1 to 3 mV after reset, and the stored references followed it only in
+       part.
+     - serious
+     - Ladder string at a quarter of the resistance (33 uA); VCM at 14 kOhm.
+     - ``parasitic_negative`` at ss (4.9% before, 4.1% after, in the same deck on an earlier
+       drawing of the core); ``supply_current``.
+   * - R5-3
+     - About 13 to 15 fF of drawn wiring beside each Cint put the thresholds 13% off.
+     - minor
+     - Cint drawn at 8.0 um (133 fF), so that with its wiring it makes the 150 fF the ladder
+       assumes; the schematic alone reads 13% high.
+     - project row ``integrator_gain`` on the extracted core.

@@ -53,7 +53,7 @@ set sizes {
   icm.CR      {cap_mim_m3_1  7    7    1}
   icm.MZn     {nfet_01v8_lvt 0.42 0.15 1}
   icm.MZp     {pfet_01v8_lvt 0.42 0.35 1}
-  top.CINT    {cap_mim_m3_1  8.5  8.5  2}
+  top.CINT    {cap_mim_m3_1  8.0  8.0  2}
   top.CAZ     {cap_mim_m3_1  12.1 12.1 2}
   top.Mn      {nfet_01v8_lvt 1    0.15 1}
   top.Mp      {pfet_01v8_lvt 1    0.35 1}
@@ -136,6 +136,10 @@ set devices {
   icm_MZSp   icm.MZp    {ms rstb icm vdd}
   icm_MZRn   icm.MZn    {mr rst vcm vss}
   icm_MZRp   icm.MZp    {mr rstb vcm vdd}
+  icm_MZXn   icm.MZn    {mr vss icm vss}
+  icm_MZXp   icm.MZp    {mr vdd icm vdd}
+  icm_MZYn   icm.MZn    {ms vss vcm vss}
+  icm_MZYp   icm.MZp    {ms vdd vcm vdd}
 
   CINTP      top.CINT   {sump outn}
   CINTN      top.CINT   {sumn outp}
@@ -149,6 +153,10 @@ set devices {
   MZPP       top.Mp     {gp rstb outn vdd}
   MZNN       top.Mn     {gn rst outp vss}
   MZNP       top.Mp     {gn rstb outp vdd}
+  MZDPN      top.Mn     {gp vss outp vss}
+  MZDPP      top.Mp     {gp vdd outp vdd}
+  MZDNN      top.Mn     {gn vss outn vss}
+  MZDNP      top.Mp     {gn vdd outn vdd}
 }
 
 set table $devices
@@ -168,9 +176,10 @@ set floorplan {
   {mos {ota_MNSA:1 ota_MNFA:2 ota_MNCA:1 ota_MNCB:1 ota_MNFB:2 ota_MNSB:1}}
   {mos {ota_MTAIL:4 ota_MNB:1 ota_MNCP:1 ota_MNCN:1} {ota_MPCA:1 ota_MPCB:1 ota_MPCB:1 ota_MPCA:1}}
   {mos {ota_MPFA:3 ota_MPFB:3 ota_MPFB:3 ota_MPFA:3}}
-  {mos {ota_MPB:4 ota_MPNB:1 ota_MPCN:1 ota_MPCP:1}
-       {MZPN:1 MZPP:1 MZNP:1 MZNN:1} {MHPN:1 MHPP:1 MHNP:1 MHNN:1}
-       {rx_HOLDn:1 rx_HOLDp:1 rx_INTp:1 rx_INTn:1} {rxd_HOLDn:1 rxd_HOLDp:1 rxd_INTp:1 rxd_INTn:1}}
+  {mos {ota_MPB:4 ota_MPNB:1 ota_MPCN:1 ota_MPCP:1}}
+  {mos {MZPN:1 MZPP:1 MZDPN:1 MZDPP:1} {MZNN:1 MZNP:1 MZDNN:1 MZDNP:1}}
+  {mos {MHPN:1 MHPP:1 MHNN:1 MHNP:1}}
+  {mos {rx_HOLDn:1 rx_HOLDp:1 rx_INTp:1 rx_INTn:1} {rxd_HOLDn:1 rxd_HOLDp:1 rxd_INTp:1 rxd_INTn:1}}
   {cap {CINTP CINTN CINTN CINTP}}
   {cap {CINTN CINTP CINTP CINTN}}
   {mos {cmfb_M1An:1 cmfb_M1Ap:1 cmfb_M2An:1 cmfb_M2Ap:1} {cmfb_M1Bn:1 cmfb_M1Bp:1 cmfb_M2Bn:1 cmfb_M2Bp:1}
@@ -179,8 +188,9 @@ set floorplan {
   {cap {cmfb_CSN cmfb_CSP cmfb_CSP cmfb_CSN}}
   {cap {cmfb_CCP cmfb_CCN}}
   {mos {icm_MPT:4 icm_MPL:4} {icm_MPL:4 icm_MPB:4}}
-  {mos {icm_MSA:1 icm_MRA:1 icm_MRB:1 icm_MSB:1} {icm_MMA:1 icm_MMB:1 icm_MDRV:1}
-       {icm_MZSn:1 icm_MZSp:1 icm_MZRp:1 icm_MZRn:1} {icm_MPKn:1 icm_MPKp:1}}
+  {mos {icm_MSA:1 icm_MRA:1 icm_MRB:1 icm_MSB:1} {icm_MMA:1 icm_MMB:1 icm_MDRV:1}}
+  {mos {icm_MZSn:1 icm_MZSp:1 icm_MZYn:1 icm_MZYp:1} {icm_MZRn:1 icm_MZRp:1 icm_MZXn:1 icm_MZXp:1}
+       {icm_MPKn:1 icm_MPKp:1}}
   {cap {icm_CS1 icm_CR1} {icm_CR2 icm_CS2} {icm_CC}}
   {cap {icm_CFP icm_CFN icm_CFN icm_CFP}}
   {cap {icm_CFN icm_CFP icm_CFP icm_CFN}}
@@ -199,13 +209,30 @@ set trunk_pitch 0.8
 set cap_clear 1.5
 
 # Clock edges coupled unequally into the summing nodes read as signal, so clocks get no track
-# beside a high-impedance net, and their trunks keep this far from one
-set quiet {sump sumn gp gn outp outn ms mr rx rxd}
+# beside a high-impedance net, and their trunks keep this far from one. VCM counts as one: the
+# lines, the summing nodes and both loops' stored references take their reset level from it, and
+# reset's edge beside it moved it by mV just as they were released.
+set quiet {sump sumn gp gn outp outn ms mr rx rxd vcm}
 set noisy {p1 p1b p2 p2b rst rstb c1 c1b c2 c2b}
 set shield 3.0
+# The OTA's gates and the input common-mode loop's sense and reference gates float after reset on
+# a few hundred fF. A fF from an output or from the loop's output beside one of them is a second,
+# wrong feedback path: the summing nodes then follow the output (a fF on the OTA's gate leaves
+# 1/100 of the output on them) and the lines charge to that error each clock. So these nets keep
+# apart as the clocks do.
+set floating {gp gn ms mr}
+set swinging {outp outn icm kx bp bn tp tn cmfb vbref fa fb ota_tail}
+proc apart {a b one other} {
+  expr {([lsearch $a $one] >= 0 && [lsearch $b $other] >= 0) ||
+        ([lsearch $b $one] >= 0 && [lsearch $a $other] >= 0)}
+}
+# VCM moves by a mV as the lines settle on it in phi1; beside only one summing node, that would
+# read as signal
+set sums {sump sumn}
+set reference {vcm}
 proc clash {one other} {
-  expr {([lsearch $::quiet $one] >= 0 && [lsearch $::noisy $other] >= 0) ||
-        ([lsearch $::noisy $one] >= 0 && [lsearch $::quiet $other] >= 0)}
+  expr {[apart $::quiet $::noisy $one $other] || [apart $::floating $::swinging $one $other] ||
+        [apart $::sums $::reference $one $other]}
 }
 
 set root [pwd]
@@ -535,10 +562,13 @@ dict for {c list} $channel_pins {
     lappend order [list $net [expr {$a - 0.2}] [expr {$b + 0.2}]]
   }
   # The RX and dummy lines float between phi1 and phi2, so a clock edge coupled into one of them
-  # is integrated. They take the lowest slot, each with its own group's risers only.
+  # is integrated. They take the lowest slot, each with its own group's risers only. The floating
+  # gates come next, so that their risers stay short beside the other terminal of their own
+  # switch: a switch from an output onto a gate would otherwise couple the two along its risers.
   set sorted [lsort -real -index 1 $order]
   set first [lsearch -all -inline -regexp $sorted {^(rx|rxd) }]
-  set sorted [concat $first [lsearch -all -inline -not -regexp $sorted {^(rx|rxd) }]]
+  set second [lsearch -all -inline -regexp $sorted {^(gp|gn|ms|mr) }]
+  set sorted [concat $first $second [lsearch -all -inline -not -regexp $sorted {^(rx|rxd|gp|gn|ms|mr) }]]
   set used {}
   foreach entry $sorted {
     lassign $entry net a b

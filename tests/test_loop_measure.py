@@ -64,6 +64,19 @@ def test_no_ringing_prints_the_bound(tmp_path):
     assert figures["dm_pm_deg"] == pytest.approx(margin(0.35), abs=1.0)
 
 
+def test_overdamped_reset_loop_prints_the_bound(tmp_path):
+    # No second lobe in the window: the steepest fall is at its end
+    figures = run_deck(DECK, tmp_path, {"z_rin": 1.3})
+    assert figures["reset_icmfb_pm_deg"] == pytest.approx(BOUND, abs=0.01)
+    assert figures["cm_pm_deg"] == pytest.approx(margin(0.4), abs=1.0)
+
+
+@pytest.mark.parametrize("r_vcm", ["1k", "5k"])
+def test_reset_loop_with_a_slower_or_faster_vcm_step(tmp_path, r_vcm):
+    figures = run_deck(DECK, tmp_path, {"z_rin": 0.3, "r_vcm": r_vcm})
+    assert figures["reset_icmfb_pm_deg"] == pytest.approx(margin(0.3), abs=1.5)
+
+
 def test_reset_loop_that_does_not_follow_leaves_no_common_mode_figure(tmp_path):
     # A loop parked or dead in reset has no margin: the common-mode figure is left out, so its row fails
     figures = run_deck(DECK, tmp_path, {"g_rin": -0.3, "z_rin": 0.2})

@@ -300,3 +300,67 @@ C {devices/lab_pin.sym} 1580 780 0 0 {name=l78 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 1620 750 0 1 {name=l79 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1620 780 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {reference to vcm: matched to MZSp} 1540 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 780 0 0 {name=MZXn L=0.15 W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1940 750 0 1 {name=l81 sig_type=std_logic lab=mr}
+C {devices/lab_pin.sym} 1900 780 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 810 0 1 {name=l83 sig_type=std_logic lab=icm}
+C {devices/lab_pin.sym} 1940 780 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {dummy, always off: gives mr the coupling from icm that MZSn gives ms} 1860 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 780 0 0 {name=MZXp L=0.35 W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2260 810 0 1 {name=l85 sig_type=std_logic lab=mr}
+C {devices/lab_pin.sym} 2220 780 0 0 {name=l86 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 750 0 1 {name=l87 sig_type=std_logic lab=icm}
+C {devices/lab_pin.sym} 2260 780 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {dummy, always off: as MZSp, onto mr} 2180 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 1040 0 0 {name=MZYn L=0.15 W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1010 0 1 {name=l89 sig_type=std_logic lab=ms}
+C {devices/lab_pin.sym} 1900 1040 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 1070 0 1 {name=l91 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1940 1040 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {dummy, always off: gives ms the coupling from vcm that MZRn gives mr} 1860 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1040 0 0 {name=MZYp L=0.35 W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1070 0 1 {name=l93 sig_type=std_logic lab=ms}
+C {devices/lab_pin.sym} 2220 1040 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 1010 0 1 {name=l95 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2260 1040 0 1 {name=l96 sig_type=std_logic lab=vdd}
+T {dummy, always off: as MZRp, onto ms} 2180 1090 0 0 0.2 0.2 {}

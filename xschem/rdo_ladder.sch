@@ -28,7 +28,7 @@ C {devices/opin.sym} -400 600 0 0 {name=p21 lab=vinjh}
 C {devices/iopin.sym} -400 630 0 0 {name=p22 lab=vdd}
 C {devices/iopin.sym} -400 660 0 0 {name=p23 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=R[300:1]
-W=1
+W=4
 L=1.1
 model=res_high_po
 spiceprefix=X
@@ -36,7 +36,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 2370 0 1 {name=l1 sig_type=std_logic lab=vdd,t[299:184],vinjh,t[182:151],vcm,t[149:119],vinjl,t[117:1]}
 C {devices/lab_pin.sym} 0 2430 0 1 {name=l2 sig_type=std_logic lab=t[299:184],vinjh,t[182:151],vcm,t[149:119],vinjl,t[117:1],vss}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {string: 300 units of 1/1.1, about 737 ohm each, 221 k; vinjl, vcm and vinjh are taps 118, 150 and 183} 60 2440 0 0 0.2 0.2 {}
+T {string: 300 units of 4/1.1, about 185 ohm each, 55 k (33 uA): VCM sees 14 kOhm, so the reset-time load and each clock's line charge move it a quarter as far as at 221 k, which the summing nodes and both loops' stored references took from it; vinjl, vcm and vinjh are taps 118, 150 and 183} 60 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MBAp[16:1] L=0.15 W=0.84
 nf=1
 mult=1
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 920 3700 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5000 0 0 {name=CV1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 4970 0 1 {name=l36 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 0 5030 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {vcm: 2.4 pF, hold charge of a few fC moves it 2 mV, back in 2 tau} 60 5040 0 0 0.2 0.2 {}
+T {vcm: 2.4 pF, hold charge of a few fC moves it 2 mV, back in 33 ns} 60 5040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 5000 0 0 {name=CV2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 4970 0 1 {name=l38 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 300 5030 0 1 {name=l39 sig_type=std_logic lab=vss}

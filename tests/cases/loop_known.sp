@@ -3,7 +3,7 @@
 * on the loop's output, J (1 - step). The run ends at tstop.
 
 .param z_idm=0.5 z_iin=0.4 z_icm=0.6 z_rdm=0.35 z_rcm=0.7 z_rin=0.45
-.param a_idm=6m a_iin=-4m a_icm=-7m a_rdm=8m a_rcm=7m a_vcm=2m g_rin=1
+.param a_idm=6m a_iin=-4m a_icm=-7m a_rdm=8m a_rcm=7m a_vcm=2m g_rin=1 r_vcm=2k
 .param tstop=3.46u
 .param l=1u c_fast=63.3p c_slow=396p
 .param t_integrating_dm=0.5u t_integrating_icmfb=1u t_integrating_cmfb=1.5u
@@ -44,10 +44,11 @@ crcm srcm nrcm {c_fast}
 rrcm nrcm mrcm {2 * z_rcm * sqrt(l / c_fast)}
 lrcm mrcm 0 {l}
 
-* VCM steps and decays over 400 ns; the input common-mode loop follows it with gain g_rin in reset
+* VCM steps by a_vcm with a first-order rise of r_vcm * 1 pF and stays, as the bench's step
+* through a resistor into the ladder; the input common-mode loop follows it with gain g_rin in reset
 vsvcm svcm 0 pwl(0 0 {t_reset_icmfb} 0 {t_reset_icmfb + 2n} {a_vcm})
-cvcm svcm dvcm 1p
-rvcm dvcm 0 400k
+rvcm svcm dvcm {r_vcm}
+cvcm dvcm 0 1p
 bvcm vcm 0 v=0.9 + v(dvcm)
 bsrin srin 0 v={g_rin} * v(dvcm)
 rrin srin mrin {2 * z_rin * sqrt(l / c_slow)}

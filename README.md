@@ -32,25 +32,26 @@ integrator's own offset cannot flip a class, only turn it into equal.
 
 The integrator core (`rdo_integrator`) is drawn by `layout/rdo_integrator.tcl` and every row that
 names it runs on its extracted netlist (Magic, capacitance only); the other blocks are
-schematics with estimated wire loads. The figures below are from the `signoff run
-signoff/readout.toml` of `.ci/run` on a clean clone of commit 1ec6e9a on 2026-12-22, which ended
-in SIGNOFF OPEN, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res high) and ff
-(1.98 V, 85 C, cap and res low). Every row not met is listed, with its reason, in
-`signoff/pending`. Rows marked *project* are the project's own, from the design review.
+schematics with estimated wire loads. The figures below are from `signoff run
+signoff/readout.toml` and `signoff run signoff/integrator.toml` of 2026-12-23, run locally on the
+committed sources, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res high) and
+ff (1.98 V, 85 C, cap and res low). Rows marked *project* are the project's own, from the design
+review. The channel's configuration ends in SIGNOFF PASS; the core's ends in SIGNOFF OPEN, with
+its one row `core_parasitic` open in `signoff/pending` for a `tool:` reason.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | classify_typical: 6 pairs right over both reads, tt | at least 1 | 1 | tt | extracted core | met |
 | classify: 6 pairs right over both reads, every corner | at least 1 | 1 | all | extracted core | met |
 | read_time: start to valid | at most 11 us | 10.742 us | all | extracted core | met |
-| supply_current: average over a double read | at most 180 uA | 86.1 uA | tt | extracted core | met |
-| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 5.09% | ff | extracted core | **missed**, pending |
-| noise: input-referred, 8 integrations | at most 0.1 fF | 0.058 fF | ss | extracted core (.noise estimate) | met |
-| noise_stretch | at most 0.05 fF | 0.058 fF | ss | extracted core (.noise estimate) | missed (stretch, gates nothing) |
+| supply_current: average over a double read | at most 180 uA | 109.1 uA | tt | extracted core | met |
+| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 4.20% | ff | extracted core | met |
+| noise: input-referred, 8 integrations | at most 0.1 fF | 0.057 fF | ss | extracted core (.noise estimate) | met |
+| noise_stretch | at most 0.05 fF | 0.057 fF | ss | extracted core (.noise estimate) | missed (stretch, gates nothing) |
 | mismatch_yield: 2 fF classified right, 100 samples | at least 0.99 | 1.00 | ss | model, offsets from the extracted core | met |
-| model_agreement: output after 8 integrations, 2 fF on 58 fF | at most 5% | 2.06% | ss | model against extracted core | met |
-| dm_stability: differential loop phase margin | at least 60 deg | 69.5 deg | ss | extracted core | met |
-| cm_stability: CMFB and input common-mode loops | at least 45 deg | 66.6 deg | ff | extracted core | met |
+| model_agreement: output after 8 integrations, 2 fF on 58 fF | at most 5% | 2.77% | ss | model against extracted core | met |
+| dm_stability: differential loop phase margin | at least 60 deg | 69.4 deg | ss | extracted core | met |
+| cm_stability: CMFB and input common-mode loops | at least 45 deg | 62.0 deg | ff | extracted core | met |
 | bias_startup: 1 and 100 us ramps | at most 20 us | 0.59 us | ss | schematic | met |
 | selftest_open_path: open RX-side injection flagged | at least 1 | 1 | - | logic bench on the model | met |
 | logic_bench: failed checks | at most 0 | 0 | - | logic bench on the model | met |
@@ -58,48 +59,48 @@ in SIGNOFF OPEN, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and r
 | flow_violations | at most 0 | 0 | - | routed logic | met |
 | flow_setup_slack, slow and fast, 5% derate | at least 0 | +149.0 ns | - | routed logic | met |
 | flow_hold_slack, slow and fast, 5% derate | at least 0 | +0.204 ns | - | routed logic | met |
-| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 4.94% | ff | extracted core | met |
-| *project* parasitic_negative: as parasitic, difference on pixel B | at most 5% | 14.57% | ff | extracted core | **missed**, pending |
-| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt | every one at most 5% | 2.17% | tt | extracted core | met |
-| *project* offset_0: one read at zero difference, 0 fF, sigma of 100 samples | at most 0.25 fF | 0.049 fF | ss | extracted core | met |
-| *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.051 fF | ss | extracted core | met |
-| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 0.135 mV | ss | extracted core | met |
+| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 4.68% | ss | extracted core | met |
+| *project* parasitic_negative: as parasitic, difference on pixel B | at most 5% | 2.34% | ff | extracted core | met |
+| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt | every one at most 5% | 3.88% | tt | extracted core | met |
+| *project* offset_0: one read at zero difference, 0 fF, sigma of 100 samples | at most 0.25 fF | 0.045 fF | ss | extracted core | met |
+| *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.046 fF | ss | extracted core | met |
+| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 0.078 mV | ss | extracted core | met |
 | *project* classify_nint: 2 fF at nint = 4 and 15 | at least 1 | 1 | tt | extracted core | met |
 | *project* classify_saturated: 58 fF pairs on the 58 fF baseline | at least 1 | 1 | ss | extracted core | met |
 | *project* inject_classify: test mode, inj = 00 to 11 | at least 1 | 1 | all | extracted core | met |
-| *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 81.3% | ss | extracted core | **missed**, pending |
+| *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 92.0% | ss | extracted core | met |
 
-`make model-sweeps` (outside CI, 2026-12-23, on the same layout) gives a yield of 1.00 at each of
-tt, ss and ff over 1000 model samples, with the offsets' spread from 20 mismatch runs a corner;
-its transfer curve, parasitic sweep and the offset histogram of the CI run are the curves of
+`make model-sweeps` (outside CI, 2026-12-23, on the same sources, 26 min) gives a yield of 1.00 at each
+of tt, ss and ff over 1000 model samples, with the offsets' spread from 20 mismatch runs a corner;
+its transfer curve, parasitic sweep and the offset histogram of the signoff run are the curves of
 `doc/datasheet.md`.
 
-The noise rows are from `signoff sim signoff/readout.toml noise` of 2026-12-23, after the noise and
-loop benches' RX load was corrected from 200 fF to the 237 fF (121 fF plus 116 fF of pixels) that
-their comments name; the CI run above read 0.051 fF with the smaller load, and the loop rows did
-not move. `doc/datasheet.md` still carries the CI run's 0.051 fF until `make datasheet` runs on
-a newer signoff run.
-
 The logic's flow reports 4.5 uA at tt (8.1 uW at 1.8 V with every net but the clock toggling once
-in ten clocks), which d_cosim does not draw; with it the channel takes about 90.6 uA at tt.
+in ten clocks), which d_cosim does not draw; with it the channel takes about 113.6 uA at tt
+(limit 180 uA).
 
-The drawn core (`signoff run signoff/integrator.toml`, same CI run) is 43.85 um wide and
-302.95 um tall, with zero DRC errors in Magic's and the kit's KLayout rules and an LVS match.
-Its locked row `core_parasitic` reads 2.2% at tt and 4.46% at ff on the extracted core and stays
-open with a `tool:` reason, because signoff fails a bench that also holds undrawn blocks. The
-core's width is held by the project row `core_width` (at most 50 um).
+The drawn core is 45.0 um wide and 320.3 um tall, with zero DRC errors in Magic's and the kit's
+KLayout rules and an LVS match. Its locked row `core_parasitic` reads 3.41% at tt, 3.19% at ss
+and 2.85% at ff on the extracted core and stays open with a `tool:` reason, because signoff fails
+a bench that also holds undrawn blocks. The core's width is held by the project row `core_width` (at most 50 um).
 
-The model's mismatch bench found a steady layout offset of 0.26 fF on the 0 fF baseline and 0.37
-fF on 58 fF in the first drawn core, from clock edges coupled unequally into the floating RX and
-dummy lines, which left the 2 fF pair at ss on the 58 fF baseline 0.045 fF from reading equal and
-gave a yield of 0.94. The lines now take their own tracks beside their switches; the offset's mean
-over the 100 samples is 0.014 fF on 0 fF and 0.10 fF on 58 fF, and the yield is 1.00. With that
-offset gone the parasitic row shows the loss that it had hidden (5.09% at ff), and the same deck
-with the difference on pixel B reads 14 to 15% at every corner, because the input common-mode loop
-loses gain as its output rises (`doc/notes/layout-line-clock-coupling.md`). The classify rows hold
-at every corner, but the parasitic insensitivity is not met for that sign. On the schematic the
-channel rows read 97 to 98% for the gain and 2.2 to 3.6% for the parasitic change (`signoff sim
-... --schematic`, outside CI, before this layout change).
+Three findings on the drawn core shaped it (`doc/notes/`, `doc/design_review.rst` R5-1 to R5-3).
+First, clock edges coupled unequally into the floating RX and dummy lines gave a steady offset of
+0.26 to 0.38 fF; the lines now take their own tracks beside their switches
+(`layout-line-clock-coupling.md`). Second, about 1 to 3 fF from the outputs onto the OTA's
+floating gates, from the input common-mode loop's output onto its sense node, and from reset's
+edges onto the loop's stored nodes and VCM held the summing nodes 1 to 3 mV off where the lines
+are reset, and the 363 fF between the RX and dummy lines turned that into a 14 to 15% change of
+the output with the difference on pixel B. The switches now have rows of their own, each
+auto-zero switch has an always-off dummy to the other output, the loop's two stored nodes carry
+the same devices, and floating gates keep a track's distance from moving nets
+(`layout-floating-node-coupling.md`). Third, the ladder's string is a quarter of its old
+resistance (33 uA), so VCM moves a quarter as far, and Cint is drawn at 8.0 um so that with its
+wiring it makes the 150 fF the ladder's thresholds assume (`layout-extracted-gain.md`). The drawn
+core now carries a steady offset of about -0.12 fF on the 0 fF baseline and -0.15 fF on 58 fF
+(mean of the mismatch bench's samples); the double read cancels it, and the offset rows bound its
+spread. With VCM stiffer, the loop bench's charge kick on VCM decayed faster than the loop rings,
+so the bench now steps VCM through 1 kOhm (`doc/notes/loop-bench-vcm-step.md`).
 
 The offset is cancelled in the reset clock: each OTA gate sits behind a 300 fF storage capacitor
 and is switched to the opposite output while the summing nodes are held at VCM, and the input
@@ -107,26 +108,25 @@ common-mode loop is closed on itself in the same clock. The residual offset keep
 both reads, so it can still only turn a class into equal. The crossing corners (ss and ff at
 1.62 V and 85 C, ff at 1.98 V and -20 C, sf and fs, and the passives against the transistors)
 were run once on the schematic outside CI by `make crossings` and all passed; the results are in
-`doc/crossings.md`, and the worst parasitic change there is 4.1% (fs, 1.62 V, 85 C). They were
-not run again after the layout change.
+`doc/crossings.md`. They were not run again after the ladder, Cint and core changes of
+2026-12-23.
 
 The planted faults were all caught: `inject_taps_swapped` by `inject_classify`,
-`decide_valley_same_phase` (an RTL slip in the decision table) by `logic_bench` (57 failed
-checks), `cint_size_model` (the schematic's Cint resized without the layout) by `model_agreement`
-(22.9% at ff), and in the core's configuration `cint_plates_swapped` (a layout slip) and
-`cint_size` by LVS.
+`decide_valley_same_phase` (an RTL slip in the decision table) by `logic_bench`,
+`cint_size_model` (the schematic's Cint resized without the layout) by `model_agreement`, and in
+the core's configuration `cint_plates_swapped` (a layout slip) and `cint_size` by LVS.
 
 signoff's own table words every status "on the schematic", since most blocks are schematics; the
 run's `build/signoff/readout/netlists/rdo_integrator.spice` is the Magic extraction that the
 rows simulated.
 
-`.ci/run` on a clean clone with an empty HOME took 46 min 23 s on 8 cores, over the 30 minutes
-aimed at: the channel's rows took 33.8 min and its three planted faults 11.8 min. Most of it is
-the mismatch bench, 100 samples of 91 s of CPU each on average (69 to 124 s) (two reads of the
-whole analog channel, a hold run of the core and a run of the ladder and comparators); a shorter
-settle or capacitor loads in place of the comparators moved the offsets by 0.07 to 0.1 fF and were
-not kept. The longest single ngspice run is the classify deck at nint = 15, tt, on the extracted
-core: about 156 s of CPU.
+On 8 cores `signoff run signoff/readout.toml` took 32 min 19 s on 2026-12-23 (the channel's rows
+22.9 min, its three planted faults 9.4 min) and the core's configuration under a minute; the
+clean-clone `.ci/run` of the last CI-passing commit before these changes took 37.6 min on the
+CI machine, over the 30 minutes aimed at. ngspice's KLU solver (`[spice] options = "klu"` in both
+configurations, the same answers as the default solver to the last printed digit on a classify
+run and a model read) and 10 ns steps in the model's read deck brought a mismatch sample from
+91 s to 58 s of CPU on average (47 to 75 s).
 
 ## Use
 

@@ -38,44 +38,50 @@ The block decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they run th
 
 `model_mismatch` (`python3 -m model.mismatch`) runs the same block simulations with the sample's mismatch and the zero-difference reads on the 0 and 58 fF baselines. The model then reads the six pairs of the classify rows twice each, with each baseline's own offset, and prints `correct` with the offsets, both comparators' offsets and the tap error. Each block run draws its own mismatch from the sample's seed, which is a fair sample of the channel because the blocks' mismatches are independent.
 
-The planted fault `cint_size_model` resizes the schematic's Cint to 7.5 um while the layout keeps 8.5 um. The model then takes 117 fF and the transistors still run the drawn 150 fF, so the agreement row fails.
+The planted fault `cint_size_model` resizes the schematic's Cint to 7.0 um while the layout keeps 8.0 um. The model then takes 102 fF and the transistors still run the drawn 133 fF, so the agreement row fails.
 
 ## Results
 
-The figures of the current core are from the `signoff run signoff/readout.toml` of `.ci/run` on a
-clean clone of commit 1ec6e9a (2026-12-22), on the extracted core. The earlier rows, marked as
-such, are `signoff sim signoff/readout.toml BENCH --corner X` on the first drawn core, whose RX
-line took unequal clock coupling (`doc/notes/layout-line-clock-coupling.md`).
+The figures of the current core are from `signoff run signoff/readout.toml` of 2026-12-23 on the
+extracted core of `doc/notes/layout-floating-node-coupling.md` (Cint drawn at 8.0 um, the ladder
+at 55 kOhm). The rows marked as earlier are from the CI run of commit 1ec6e9a (2026-12-22) and
+from `signoff sim signoff/readout.toml BENCH --corner X` on the first drawn core, whose RX line
+took unequal clock coupling (`doc/notes/layout-line-clock-coupling.md`).
 
 | Run | Corner | Figure | Source |
 |---|---|---|---|
-| `model` | tt | agreement 1.91%, gain 81.3%, model 167.5 mV, transistors 164.3 mV, offset 0.115 fF | model against extracted core |
-| `model` | ss | agreement 2.06%, gain 80.7%, model 131.3 mV, transistors 128.6 mV, offset 0.114 fF | model against extracted core |
-| `model` | ff | agreement 1.70%, gain 80.4%, model 207.2 mV, transistors 203.8 mV, offset 0.097 fF | model against extracted core |
-| fault `cint_size_model` | tt, ss, ff | agreement 22.6 to 22.9% (row fails, fault caught) | model against extracted core |
+| `model` | tt | agreement 2.46%, gain 88.4%, model 172.2 mV, transistors 168.1 mV, offset -0.178 fF | model against extracted core |
+| `model` | ss | agreement 2.77%, gain 85.9%, model 134.5 mV, transistors 130.9 mV, offset -0.144 fF | model against extracted core |
+| `model` | ff | agreement 1.44%, gain 89.4%, model 224.7 mV, transistors 221.6 mV, offset -0.149 fF | model against extracted core |
+| fault `cint_size_model` | tt, ss, ff | agreement 30.1 to 31.6% (row fails, fault caught) | model against extracted core |
 | `model_mismatch`, 100 samples | ss | yield 1.00 (100 of 100) | model, offsets from the extracted core |
+| `model` on the earlier core (CI run of 1ec6e9a) | tt, ss, ff | agreement 1.70 to 2.06%, gain 80.4 to 81.3% | model against extracted core |
 | `model_mismatch`, 100 samples, first drawn core | ss | yield 0.94 (94 of 100) | model, offsets from the extracted core |
 
 The mismatch run gave these spreads at ss over its 100 samples:
 
 | Figure | Mean | Sigma | Range |
 |---|---|---|---|
-| Offset, 0 fF baseline | 0.014 fF | 0.049 fF | -0.103 to 0.140 fF |
-| Offset, 58 fF baseline | 0.103 fF | 0.051 fF | -0.017 to 0.242 fF |
-| Comparator H | 0.17 mV | 3.14 mV | -8.7 to 7.5 mV |
-| Comparator L | 0.67 mV | 2.99 mV | -5.8 to 6.9 mV |
-| Tap error at tap 8 | -0.10% | 0.74% | -1.9 to 1.9% |
+| Offset, 0 fF baseline | -0.123 fF | 0.046 fF | -0.221 to -0.024 fF |
+| Offset, 58 fF baseline | -0.147 fF | 0.046 fF | -0.242 to -0.043 fF |
+| Comparator H | 0.16 mV | 3.14 mV | -8.7 to 7.5 mV |
+| Comparator L | 0.65 mV | 2.99 mV | -5.8 to 7.1 mV |
+| Tap error at tap 8 | -0.05% | 0.39% | -1.0 to 1.0% |
 
-On the first drawn core the offset's mean was 0.261 fF on 0 fF and 0.370 fF on 58 fF, with the
-same sigma. All six failing samples failed on read 2 of the ridge-first pair on the 58 fF
-baseline. At ss the model's gain on that baseline is 80.6% of `8 dC VDD / Cint`, so a 2 fF pair
-gives 123 mV against a threshold of 86.5 mV, 36 mV of margin, and the mean offset (76 mV per fF
-at the output) took 28 mV of it, which left 1.6 sigma. With the lines balanced the mean offset
-on 58 fF takes about 8 mV, and the margin is about 6 sigma. The offset rows bound only the
-offset's sigma, so the mean offset does not show there.
+The offset's mean comes from the present drawing of the core; the earlier drawing read 0.014 fF
+and 0.103 fF, with the same sigma (`doc/notes/layout-floating-node-coupling.md`). The double
+read cancels it: both reads of a pair carry it with the same sign. On the first drawn core the
+offset's mean was 0.261 fF on 0 fF and 0.370 fF on 58 fF, with the same sigma. All six failing
+samples failed on read 2 of the ridge-first pair on the 58 fF baseline. At ss the model's gain
+on that baseline was then 80.6% of `8 dC VDD / Cint`, so a 2 fF pair gave 123 mV against a
+threshold of 86.5 mV, 36 mV of margin, and the mean offset (76 mV per fF at the output) took
+28 mV of it, which left 1.6 sigma. The offset rows bound only the offset's sigma, so the mean
+offset does not show there. The ladder's wider string halves the tap error's sigma.
 
-A sample costs 69 to 124 s of CPU (mean 91 s in the CI run): about 10 s for the references, 14 s
-for the hold run and 2 x 25 to 30 s for the reads. The `model` bench costs 75 to 105 s a corner.
+A sample now costs 47 to 75 s of CPU, 58 s on average: about 10 s for the references, 13 s for
+the hold run and 2 x 15 to 20 s for the reads, which run at 10 ns steps (against 5 ns the read
+moves by 0.02 to 0.04 mV, under 0.001 fF). The earlier CI runs, at 5 ns and without KLU, took
+91 s on average. The `model` bench costs 75 to 105 s a corner.
 
 Signoff runs a bench once for rows with the same samples and corners, so the rows `offset_0` and
 `offset_58` take `model_mismatch.offset_0_ff` and `offset_58_ff` over the same 100 samples, from

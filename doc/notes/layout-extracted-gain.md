@@ -13,3 +13,9 @@ Three attempts were made and none is kept:
 The parasitic row turned out to hang on the input common-mode loop's two stored nodes rather than on the gain. The reset clocks couple onto the sense node ms and the reference node mr, and 0.7 fF more rstb than rst on ms than on mr leaves a few millivolts between them when rst falls. That holds the summing nodes' mean off VCM, which the RX line's extra capacitance turns into a differential charge every clock. Deleting only the ms and mr couplings from the extracted netlist brought the compact redraw to 0.16%.
 
 The first cut is kept, since it meets every binding row, and the gain row stays open. A fix needs ms and mr drawn as an exact mirror, switches and wiring included, before Cint is trimmed for the extracted value.
+
+Attempt 4, after the floating-node fix (`layout-floating-node-coupling.md`): with ms and mr
+drawn alike and the other floating nodes kept off the outputs, Cint is drawn at 8.0 um (133 fF)
+and the extracted gain reads 92 to 97% (`integrator_gain`, signoff run of 2026-12-23), with the
+parasitic rows at 4.7% or less. The schematic alone now reads 13% high, which no row judges: every
+row that names the core runs its extraction.

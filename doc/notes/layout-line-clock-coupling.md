@@ -60,3 +60,7 @@ stays open in `signoff/pending`.
 Two quick experiments on the extracted netlist at ff (not design changes) point at the cure:
 doubling the length of the OTA's output cascodes took the +5 fF change from 4.27% to 3.72% in
 the same deck, and halving the summing nodes' capacitance to the supplies did nothing.
+
+Later work showed that reading wrong: the loop's gain was not the limit. Couplings in the drawn
+core from the outputs onto the OTA's floating gates, and from the loop's output and reset's edges
+onto its stored nodes, set that residue; see `layout-floating-node-coupling.md`.
