@@ -120,10 +120,12 @@ signoff's own table words every status "on the schematic", since most blocks are
 run's `build/signoff/readout/netlists/rdo_integrator.spice` is the Magic extraction that the
 rows simulated.
 
-On 8 cores `signoff run signoff/readout.toml` took 32 min 19 s on 2026-12-23 (the channel's rows
-22.9 min, its three planted faults 9.4 min) and the core's configuration under a minute; the
-clean-clone `.ci/run` of the last CI-passing commit before these changes took 37.6 min on the
-CI machine, over the 30 minutes aimed at. ngspice's KLU solver (`[spice] options = "klu"` in both
+`.ci/run` on a clean clone of commit 4186f01 with an empty HOME took 41 min 17 s on 8 cores on
+2026-12-23 (rc 0; the channel's rows 29.8 min, its three planted faults 10.3 min, the core's
+configuration under a minute), over the 30 minutes aimed at; a `signoff run
+signoff/readout.toml` of the same sources on the same machine an hour earlier took 32 min 19 s.
+The clean-clone run of the last CI-passing commit before these changes took 47 min 9 s here and
+37.6 min on the CI machine. ngspice's KLU solver (`[spice] options = "klu"` in both
 configurations, the same answers as the default solver to the last printed digit on a classify
 run and a model read) and 10 ns steps in the model's read deck brought a mismatch sample from
 91 s to 58 s of CPU on average (47 to 75 s).
