@@ -47,8 +47,7 @@ xdut clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start tx_a t
 + code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail vdd vss rdo_channel
 
 * Parameters as nodes, for the control section. Cint is the 150 fF that the ladder's thresholds
-* assume, the kit's MIM at 8.5 um at this corner; the core makes it from an 8.0 um MIM and the
-* wiring beside it.
+* assume, the kit's MIM at 8.5 um at this corner (spice/rdo_integrator.spice).
 .param cint_ff={sw_cap_mim_ca * 1e15 * (8.5 + sw_cap_mim_dw * 1e6) * (8.5 + sw_cap_mim_dw * 1e6)}
 vpd pdelta 0 {delta_ff}
 vpv pvdd 0 {vdd}

@@ -12,7 +12,7 @@
 
 * The lines' and Cint's capacitance at the corner's MIM parameters, in fF, as nodes for the control
 * section, which refers the charge noise through them. Cint is the 150 fF that the ladder's
-* thresholds assume (8.5 um), which the core makes from an 8.0 um MIM and the wiring beside it.
+* thresholds assume, the kit's MIM at 8.5 um (spice/rdo_integrator.spice).
 .param mim_dw={sw_cap_mim_dw * 1e6}
 vpcrx pcrx 0 {sw_cap_mim_ca * 1e15 * (crx_w + mim_dw) * (crx_w + mim_dw)}
 vpcrxd pcrxd 0 {sw_cap_mim_ca * 1e15 * (crxd_w + mim_dw) * (crxd_w + mim_dw)}

@@ -8,8 +8,7 @@
 .param c_b={max(base_ff * 1f, 1a)}
 
 * Parameters as nodes, for the control section. Cint is the 150 fF that the ladder's thresholds
-* assume, the kit's MIM at 8.5 um at this corner; the core makes it from an 8.0 um MIM and the
-* wiring beside it.
+* assume, the kit's MIM at 8.5 um at this corner (spice/rdo_integrator.spice).
 .param cint_ff={sw_cap_mim_ca * 1e15 * (8.5 + sw_cap_mim_dw * 1e6) * (8.5 + sw_cap_mim_dw * 1e6)}
 vpc pcint 0 {cint_ff}
 vpv pvdd 0 {vdd}

@@ -567,8 +567,8 @@ dict for {c list} $channel_pins {
   # switch: a switch from an output onto a gate would otherwise couple the two along its risers.
   set sorted [lsort -real -index 1 $order]
   set first [lsearch -all -inline -regexp $sorted {^(rx|rxd) }]
-  set second [lsearch -all -inline -regexp $sorted {^(gp|gn|ms|mr) }]
-  set sorted [concat $first $second [lsearch -all -inline -not -regexp $sorted {^(rx|rxd|gp|gn|ms|mr) }]]
+  set second [lsearch -all -inline -regexp $sorted "^([join $::floating |]) "]
+  set sorted [concat $first $second [lsearch -all -inline -not -regexp $sorted "^([join [concat rx rxd $::floating] |]) "]]
   set used {}
   foreach entry $sorted {
     lassign $entry net a b

@@ -13,7 +13,7 @@ xcmfb outp outn vcm vbref cmfb c1 c1b c2 c2b vdd vss rdo_cmfb
 xicmfb sump sumn vcm ibi rst rstb vdd vss rdo_icmfb
 
 * integrating capacitors, top plate on the summing node. The ladder's N * VDD / 300 is +-1 fF at
-* any N for 150 fF, the kit's MIM at 8.5 um square. The drawn core puts 13 to 15 fF of wiring
+* any N for 150 fF, the kit's MIM at 8.5 um square. The drawn core puts 12 to 14 fF of wiring
 * beside each, so the MIM is 8.0 um square (133 fF) and the two together make the 150 fF; on the
 * schematic alone the gain reads 13% high (doc/notes/layout-extracted-gain.md).
 XCINTP sump outn sky130_fd_pr__cap_mim_m3_1 W=8.0 L=8.0 MF=1 m=1
@@ -42,7 +42,8 @@ XMZNP gn rstb outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.
 
 * dummies of the auto-zero switches, always off, drawn beside them: each gate also sees the other
 * output through the same switch geometry, so the output's coupling onto the gates (about 1 fF of
-* risers and contacts, 1/300 of Caz) is common mode, and so is the switches' leakage
+* risers and contacts, 1/300 of Caz) is common mode, and so is the switches' leakage. Sized as
+* the switches they copy, so the geometry and the leakage match.
 XMZDPN gp vss outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMZDPP gp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMZDNN gn vss outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
