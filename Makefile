@@ -122,8 +122,10 @@ flow-png: scripts/layout_png.py
 	$${PYTHON_EXE:-python3} $< $(FLOW_GDS) $(FLOW_PNG)
 
 # Model sweeps, outside CI: transfer curve, RX parasitic sweep and mismatch yields on the model at
-# each corner, from signoff's own runs of the model, noise and model_mismatch benches
+# each corner, and the yield against N at ss, from signoff's own runs of the model, noise and
+# model_mismatch benches
 MODEL_SWEEP_CORNERS := tt ss ff
+MODEL_SWEEP_NINT_CORNERS := ss
 MODEL_SWEEP_MISMATCH := 20
 MODEL_SWEEP_YIELD := 1000
 MODEL_SWEEP_JOBS := 3
@@ -133,7 +135,8 @@ MODEL_SWEEP_CSV := doc/model/sweeps.csv
 # A failed corner is a result for the record, so the CSV is kept and make reports the failure.
 model-sweeps: all layout
 	python3 -m model.sweeps --corners "$(MODEL_SWEEP_CORNERS)" --mismatch-samples $(MODEL_SWEEP_MISMATCH) \
-	  --yield-samples $(MODEL_SWEEP_YIELD) --jobs $(MODEL_SWEEP_JOBS) --out $(MODEL_SWEEP_CSV)
+	  --yield-samples $(MODEL_SWEEP_YIELD) --nint-corners "$(MODEL_SWEEP_NINT_CORNERS)" --jobs $(MODEL_SWEEP_JOBS) \
+	  --out $(MODEL_SWEEP_CSV)
 
 # Datasheet: the characteristics table from the last signoff runs, then its curves. The timing
 # diagram reruns that run's classify deck at tt once, about 2 minutes of CPU.

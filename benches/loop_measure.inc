@@ -1,5 +1,5 @@
 * Measurements of the loop bench: phase margins of the differential, output CMFB and input
-* common-mode loops from their step responses, in the integrating and reset configurations
+* common-mode loops from their step responses, in the integrating, reset and hold configurations
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(xint.xicmfb.icm)
@@ -20,10 +20,12 @@ let resp_integrating_icmfb = v(xint.xicmfb.icm)
 let resp_integrating_cmfb = (v(outp) + v(outn)) / 2
 let resp_reset_dm = v(outp) - v(outn)
 let resp_reset_cmfb = (v(outp) + v(outn)) / 2
+let resp_hold_icmfb = v(xint.xicmfb.icm)
 
-* Steps into the lines: the loop's output moves to a new value, which sets the step's sign. The
-* largest lobe is looked for once the output has made a tenth of its move, past any feedthrough.
-foreach loop integrating_dm integrating_icmfb
+* Steps into the lines, and VCM's step in the hold: the loop's output moves to a new value, which
+* sets the step's sign. The largest lobe is looked for once the output has made a tenth of its
+* move, past any feedthrough.
+foreach loop integrating_dm integrating_icmfb hold_icmfb
   let w = resp_$loop
   let t_start = t_$loop
   let t_before = t_start - 20e-9
@@ -63,7 +65,7 @@ foreach loop integrating_cmfb reset_dm reset_cmfb
 end
 
 * Decrements
-foreach loop integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cmfb
+foreach loop integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cmfb hold_icmfb
   let t_search = t_search_$loop
   let t_stop = t_$loop + window
   let slope_$loop = sign_$loop * deriv(resp_$loop)
@@ -73,7 +75,7 @@ foreach loop integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cm
   meas tran back_$loop min slope_$loop from=$&t_main to=$&t_stop
   let decrement_$loop = -back_$loop / main_$loop
 end
-set loops = ( integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cmfb )
+set loops = ( integrating_dm integrating_icmfb integrating_cmfb reset_dm reset_cmfb hold_icmfb )
 
 * Step into VCM in reset. The bench steps VCM through a resistor, so after the ladder's RC of some
 * ten ns VCM stays moved; the input common-mode loop is read against VCM itself, from 10 ns after
@@ -135,6 +137,7 @@ echo "reset_dm_pm_deg = $&pm_reset_dm"
 echo "integrating_cmfb_pm_deg = $&pm_integrating_cmfb"
 echo "reset_cmfb_pm_deg = $&pm_reset_cmfb"
 echo "integrating_icmfb_pm_deg = $&pm_integrating_icmfb"
+echo "hold_icmfb_pm_deg = $&pm_hold_icmfb"
 if follows
   echo "reset_icmfb_pm_deg = $&pm_reset_icmfb"
 end
@@ -145,7 +148,7 @@ if pm_reset_dm lt dm_pm
   let dm_pm = pm_reset_dm
 end
 let cm_pm = pm_integrating_cmfb
-foreach margin pm_reset_cmfb pm_integrating_icmfb
+foreach margin pm_reset_cmfb pm_integrating_icmfb pm_hold_icmfb
   if $margin lt cm_pm
     let cm_pm = $margin
   end

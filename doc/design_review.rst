@@ -10,7 +10,8 @@ without its fix, and the run that covers it. Rows marked *pending* name a part t
 built yet; they stand in ``signoff/pending``. The first drawn core's layout offset, found by the
 model's mismatch bench, is described in ``doc/notes/layout-line-clock-coupling.md``. Measurements
 of the drawn core with the parasitic deck added R5-1 to R5-3
-(``doc/notes/layout-floating-node-coupling.md``).
+(``doc/notes/layout-floating-node-coupling.md``). A review of the drawn core inside the finished
+channel added the R6 cases.
 
 .. list-table::
    :header-rows: 1
@@ -136,10 +137,10 @@ of the drawn core with the parasitic deck added R5-1 to R5-3
      - ``loop.sp`` drives the ``rdo_integrator`` cell through its ports only: real phases until
        the loops settle, then each configuration held and stepped with charge through kit
        capacitors, and the margin taken from the ringing's decrement as a second-order
-       estimate. The hold configuration (p1) has no port that reaches its loop and is not
-       measured.
-     - ``dm_stability`` and ``cm_stability`` in the reset and integrating configurations; the
-       loop measurement's own tests.
+       estimate. In the hold configuration (p1) a VCM step reaches the input common-mode loop
+       through its reference capacitors, so that loop is stepped there too (R6-3).
+     - ``dm_stability`` in the reset and integrating configurations, ``cm_stability`` in those
+       and the hold; the loop measurement's own tests.
    * - R4-1
      - The input common-mode loop's new unity-gain reset: its two-stage amplifier with the
        integrating design's 100 fF Miller capacitor and 400 fF on its output had -7 to +1 deg
@@ -203,3 +204,41 @@ of the drawn core with the parasitic deck added R5-1 to R5-3
      - Cint drawn at 8.0 um (133 fF), so that with its wiring it makes the 150 fF the ladder
        assumes; the schematic alone reads 13% high.
      - project row ``integrator_gain`` on the extracted core.
+   * - R6-1
+     - Extracted core, ff transistors at 1.98 V and 85 C with res and cap high, 5 fF pair, RX
+       line 121 to 484 fF: the parasitic row reads 5.03% on the 0 fF baseline and 5.50% on
+       58 fF, and ss at 1.62 V and 85 C with res and cap high reads 4.73% on 58 fF. CI's ff
+       corner has res and cap low (4.20% and 4.46%), and the crossings had been run on the
+       schematic, so neither saw it. The signal itself changes 1.9%. The rest is the read's
+       offset, because the RX summing node ends each phi2 about 0.9 mV from the level the line
+       is reset to, and the extra 363 fF of line carries that into the integrator every clock.
+     - serious
+     - Symmetric redraw of the core.
+     - Project rows ``parasitic`` and ``parasitic_58`` of ``signoff/crossing.toml`` at both
+       crossings, on the extracted core; the crossing runs, now on the extracted core
+       (``doc/crossings.md``).
+   * - R6-3
+     - ``cm_stability`` left out phi1, which an earlier measurement had found to be the input
+       common-mode loop's worst configuration (44.7 deg at ff under a heavier comparator load,
+       ``doc/notes/comparator-kickback.md``). R3-2 said no port reaches that loop, but a VCM
+       step reaches it through its reference capacitors.
+     - minor
+     - The loop bench releases reset into phi1 at the end of its run and steps VCM by 3 mV
+       there. The loop's output is read as for a step into the lines, and ``cm_stability``
+       takes the worst of all three configurations. On the extracted core the hold reads
+       70.7, 68.1 and 69.1 deg at tt, ss and ff (``signoff sim signoff/readout.toml loop``).
+     - ``cm_stability``; the loop measurement's tests of the hold step (either sign, slow and
+       fast VCM steps, and a loop that does not move).
+   * - R6-5
+     - ``integrator:spec:core_parasitic`` stood in ``signoff/pending`` with a ``tool:`` reason.
+       The core bench held the channel's bias, ladder, phase generator and TX drivers, which
+       have no layout, and signoff holds a row to the schematic while any cell of its bench is
+       undrawn, by design. The row therefore never judged the drawn core.
+     - minor
+     - ``benches/core.sp`` holds only ``rdo_integrator``. Its bias currents, VCM, phases and TX
+       steps come from sources with the levels, output impedances and edges measured in the
+       channel, and the comparators' input networks load its outputs
+       (``doc/notes/core-bench-sources.md``).
+     - ``core_parasitic`` on the extracted core at tt, ss and ff (``signoff/integrator.toml``):
+       3.26, 3.90 and 2.47% against the channel's 3.14, 3.94 and 4.20%. The gap at ff is the
+       present drawing's sensitivity to reset's edges.

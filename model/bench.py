@@ -3,6 +3,8 @@
 import sys
 import traceback
 
+import numpy as np
+
 from .charge import FEMTO
 from .spice import ROOT
 
@@ -19,6 +21,24 @@ def array(c_a_ff, c_b_ff, cp_ff=121.0, cd_ff=121.0):
 def offset_ff(vd, params, integrations=8):
     """Output at zero difference referred to the input as the offset rows refer it."""
     return vd * params.c_int / (integrations * params.vdd) / FEMTO
+
+
+def read_names(clocks=8):
+    """Figures of a read deck: the output before the decision, after each clock from 0 to N and at
+    the decision clock's edge."""
+    return ["read_mv"] + [f"read_{k}_mv" for k in range(clocks + 1)] + ["decide_mv"]
+
+
+def offset_line(figures, clocks=8):
+    """Step a and slope b (mV) of a zero-difference read, the output a + b N at the decision clock
+    after N clocks. The line is fitted to the outputs after 1 to N clocks, and the kick of the
+    decision clock's edge, which comes once in every read, goes into the step. The output before
+    the first clock is left out: the first phi2 moves it by a fixed amount that belongs to the step."""
+    counts = np.arange(1, clocks + 1)
+    outputs = np.array([figures[f"read_{k}_mv"] for k in counts])
+    slope, step = np.polyfit(counts, outputs, 1)
+    kick = figures["decide_mv"] - figures[f"read_{clocks}_mv"]
+    return float(step + kick), float(slope)
 
 
 def report(figures):

@@ -41,16 +41,21 @@ def main():
     params = characterise(runner=runner)
 
     # zero-difference reads with the offset bench's own stimulus, so the offsets are the offset rows'
-    offsets = {}
+    offsets, lines = {}, {}
     for base_ff in BASELINES_FF:
-        figures = runner.run_deck(f"model_read_zero_{base_ff:g}", bench.BENCHES / "model_read.sp", ["read_mv"],
-                                  bench.array(base_ff, base_ff))
+        figures = runner.run_deck(f"model_read_zero_{base_ff:g}", bench.BENCHES / "model_read.sp",
+                                  bench.read_names(INTEGRATIONS), bench.array(base_ff, base_ff))
         offsets[base_ff] = bench.offset_ff(figures["read_mv"] * 1e-3, params, INTEGRATIONS)
+        lines[base_ff] = bench.offset_line(figures, INTEGRATIONS)
 
     bench.report({
         "correct": classify(Channel(params), offsets),
         "offset_0_ff": offsets[0.0],
         "offset_58_ff": offsets[58.0],
+        "offset_0_step_mv": lines[0.0][0],
+        "offset_0_clock_mv": lines[0.0][1],
+        "offset_58_step_mv": lines[58.0][0],
+        "offset_58_clock_mv": lines[58.0][1],
         "comparator_h_mv": params.offset_high * 1e3,
         "comparator_l_mv": params.offset_low * 1e3,
         "tap_error_pct": params.tap_error(TAP) * 100,

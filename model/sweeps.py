@@ -1,4 +1,5 @@
-"""make model-sweeps: transfer curve, RX parasitic sweep and mismatch yields on the model.
+"""make model-sweeps: transfer curve, RX parasitic sweep and mismatch yields on the model, and the
+yield against the integration count N at the corners of --nint-corners.
 
 Each corner's parameters and offsets come from signoff's own runs of the model, model_mismatch and
 noise benches (signoff sim), read from their run folders, so no check of signoff's is repeated.
@@ -15,7 +16,7 @@ import sys
 
 import numpy as np
 
-from . import noise
+from . import bench, noise
 from .channel import Channel
 from .charge import FEMTO
 from .decision import decide, raw_code
@@ -27,7 +28,10 @@ CONFIG = "signoff/readout.toml"
 LAYOUT = ROOT / "build" / "layout" / "rdo_integrator.gds"
 RUNS = ROOT / "build" / "signoff"
 MISMATCH_FIGURES = ["offset_0_ff", "offset_58_ff", "comparator_h_mv", "comparator_l_mv", "tap_error_pct"]
-NOISE_FIGURES = ["hold_rx_uv", "int_rx_uv", "reset_out_uv", "reset_icm_uv", "input_ff"]
+LINE_FIGURES = ["offset_0_step_mv", "offset_0_clock_mv", "offset_58_step_mv", "offset_58_clock_mv"]
+NINT_RANGE = range(1, 17)
+NOISE_FIGURES = ["hold_rx_uv", "int_rx_uv", "reset_out_uv", "reset_icm_uv", "reset_caz_uv", "reset_step_uv",
+                 "input_ff"]
 
 
 def signoff_sim(bench, corner, jobs, samples=None):
@@ -67,6 +71,13 @@ def mismatch_spread(corner):
     return {name: (float(v.mean()), float(v.std(ddof=1)) if len(v) > 1 else 0.0) for name, v in values.items()}, len(samples)
 
 
+def offset_lines(corner):
+    """Each mismatch run's offset line, a + b N in mV, as rows of (a0, b0, a58, b58)."""
+    return np.array([[figures[name] for name in LINE_FIGURES]
+                     for figures in (parse_figures((folder / "command.log").read_text(), LINE_FIGURES)
+                                     for folder in folders("model_mismatch", corner))])
+
+
 def transfer_rows(corner, channel):
     rows = []
     for base_ff in BASELINES_FF:
@@ -88,9 +99,15 @@ def parasitic_rows(corner, channel):
     return rows
 
 
-def model_yield(params, spread, samples, seed=1):
-    """Share of model samples that classify the six pairs right, offsets and noise drawn at random."""
+def model_yield(params, spread, samples, seed=1, integrations=INTEGRATIONS, lines=None):
+    """Share of model samples that classify the six pairs right at N = integrations, offsets and
+    noise drawn at random. With lines (rows of a0, b0, a58, b58 in mV, one for each mismatch run)
+    each sample draws its offset line jointly from their mean and covariance and reads it at N;
+    without, it draws the offsets at N = 8 from spread."""
     generator = np.random.default_rng(seed)
+    if lines is not None:
+        line_mean = lines.mean(axis=0)
+        line_covariance = np.cov(lines, rowvar=False) if len(lines) > 1 else np.zeros((4, 4))
     right = 0
     for _ in range(samples):
         def draw(name):
@@ -101,18 +118,23 @@ def model_yield(params, spread, samples, seed=1):
             params, thresholds=tuple(threshold * scale / (1 + params.tap_error(TAP)) for threshold in params.thresholds),
             offset_high=draw("comparator_h_mv") * 1e-3, offset_low=draw("comparator_l_mv") * 1e-3)
         channel = Channel(sample)
-        offsets = {0.0: draw("offset_0_ff"), 58.0: draw("offset_58_ff")}
+        if lines is None:
+            offsets = {0.0: draw("offset_0_ff"), 58.0: draw("offset_58_ff")}
+        else:
+            step_0, clock_0, step_58, clock_58 = generator.multivariate_normal(line_mean, line_covariance)
+            offsets = {base_ff: bench.offset_ff((step + clock * integrations) * 1e-3, params, integrations)
+                       for base_ff, step, clock in ((0.0, step_0, clock_0), (58.0, step_58, clock_58))}
         ok = True
         for base_ff in BASELINES_FF:
             c_line = (121 + 2 * base_ff) * FEMTO + params.c_inject + params.c_rx_switch
             c_dummy = 121 * FEMTO + params.c_inject + params.c_rx_switch
-            sigma_ff = noise.input_noise_ff(params, c_line, c_dummy, INTEGRATIONS)
+            sigma_ff = noise.input_noise_ff(params, c_line, c_dummy, integrations)
             for delta_ff in DELTAS_FF:
                 c_a, c_b = pixels(base_ff, delta_ff)
                 codes = []
                 for polarity in (0, 1):
                     offset = offsets[base_ff] + generator.normal(0.0, sigma_ff)
-                    codes.append(raw_code(*channel.read(c_a, c_b, integrations=INTEGRATIONS, tap=TAP,
+                    codes.append(raw_code(*channel.read(c_a, c_b, integrations=integrations, tap=integrations,
                                                         polarity=polarity, offset_ff=offset)))
                 code, err = decide(*codes)
                 ok = ok and code == expected(delta_ff) and not err
@@ -125,6 +147,7 @@ def main():
     parser.add_argument("--corners", default="tt ss ff")
     parser.add_argument("--mismatch-samples", type=int, default=20)
     parser.add_argument("--yield-samples", type=int, default=1000)
+    parser.add_argument("--nint-corners", default="ss", help="corners of the yield against N")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default="doc/model/sweeps.csv")
     arguments = parser.parse_args()
@@ -146,6 +169,15 @@ def main():
                          "yield", value, "", ""])
             for name, (mean, sigma) in spread.items():
                 rows.append(["spread", corner, "figure", name, "mean", mean, "sigma", sigma, "runs", count])
+            if corner in arguments.nint_corners.split():
+                lines = offset_lines(corner)
+                for name, column in zip(LINE_FIGURES, lines.T):
+                    rows.append(["line", corner, "figure", name, "mean", float(column.mean()),
+                                 "sigma", float(column.std(ddof=1)) if len(column) > 1 else 0.0, "runs", len(column)])
+                for integrations in NINT_RANGE:
+                    value = model_yield(params, spread, arguments.yield_samples, integrations=integrations, lines=lines)
+                    rows.append(["yield_nint", corner, "nint", integrations, "model_samples", arguments.yield_samples,
+                                 "mismatch_runs", len(lines), "yield", value])
             # signoff extracts the core afresh for each run, so a layout rebuilt meanwhile mixes two cores
             if layout_digest() != layout:
                 raise SimulationError(f"the core's GDS changed during the runs (sha1 {layout} to {layout_digest()})")

@@ -15,6 +15,7 @@ RUN = CASES / "datasheet_run"
 CORE_RUN = CASES / "datasheet_core_run"
 CONFIG = "tests/cases/datasheet_readout.toml"
 CORE_CONFIG = "tests/cases/datasheet_core.toml"
+SWEEPS_NINT = CASES / "datasheet_sweeps_nint.csv"
 
 
 def spec(**limits):
@@ -134,7 +135,7 @@ def page(tmp_path):
     path = tmp_path / "page.md"
     shutil.copy(CASES / "datasheet_page.md", path)
     status = datasheet.main(["--run", str(RUN), "--config", CONFIG, "--core-run", str(CORE_RUN),
-                             "--core-config", CORE_CONFIG, "--datasheet", str(path)])
+                             "--core-config", CORE_CONFIG, "--sweeps", str(SWEEPS_NINT), "--datasheet", str(path)])
     assert status == 0
     return path.read_text()
 
@@ -169,6 +170,62 @@ def test_table_status_and_source(page):
     assert table_line(page, "core_width*")[8:] == ["drawn layout", "met"]
     assert "| `integrator_gain` | **not met**, pending | 89% at ss on the extracted core. |" in page
     assert "| `mismatch_yield` | not run, pending | Not built: the model's mismatch bench. |" in page
+
+
+def test_resolution_region_and_pin_row(page):
+    assert "Text between the tables stays." in page
+    assert "An old resolution table that must go." not in page
+    assert "An old meaning that must go" not in page
+    assert ("| `nint3` to `nint0` | input | Integration count N, 1 to 15, with 0 read as 16. 2 fF is resolved "
+            "at a yield of 0.99 at ss from N = 5 (model) | 0 / VDD |") in page
+    assert "| 4 | 0.97 | **no** |" in page
+    assert "| 3 | 0.995 | yes |" in page
+    assert "from N = 5 on." in page
+    assert "made 2026-12-22 12:00 UTC, core GDS sha1 0123456789ab" in page
+    rows = [line for line in page.splitlines() if line.startswith("| ") and line.split("|")[1].strip().isdigit()]
+    assert [int(line.split("|")[1]) for line in rows] == list(range(1, 9))
+
+
+@pytest.mark.parametrize("order", [(0.99, 0.98), (0.98, 0.99)])
+def test_first_count_met_needs_every_larger_count(order):
+    low, high = order
+    by_count = {1: (0.5, 1000, 20), 2: (low, 1000, 20), 3: (high, 1000, 20), 4: (1.0, 1000, 20)}
+    # a pass below a miss does not count
+    assert datasheet.first_count_met(by_count, 0.99) == (4 if high < 0.99 else 3)
+
+
+def test_no_count_met():
+    by_count = {1: (0.5, 1000, 20), 2: (0.98, 1000, 20)}
+    assert datasheet.first_count_met(by_count, 0.99) is None
+    text, met = datasheet.resolution_text({"ss": by_count}, "2026-12-22 12:00 UTC", 0.99)
+    assert met is None and "No N from 1 to 2 meets" in text
+
+
+def test_yields_missing_garbled_or_failed_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="no model sweeps"):
+        datasheet.read_nint_yields(CASES / "datasheet_no_such_sweeps.csv")
+    with pytest.raises(DatasheetError, match="no yield against N"):
+        datasheet.read_nint_yields(CASES / "datasheet_sweeps.csv")
+    with pytest.raises(DatasheetError, match="failed at ss"):
+        datasheet.read_nint_yields(CASES / "datasheet_sweeps_failed.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text(SWEEPS_NINT.read_text().replace("yield_nint,ss,nint,3,", "yield_nint,ss,nint,three,"))
+    with pytest.raises(DatasheetError, match="garbled"):
+        datasheet.read_nint_yields(garbled)
+    gap = tmp_path / "gap.csv"
+    gap.write_text("".join(line + "\n" for line in SWEEPS_NINT.read_text().splitlines()
+                           if not line.startswith("yield_nint,ss,nint,4,")))
+    yields, made = datasheet.read_nint_yields(gap)
+    with pytest.raises(DatasheetError, match="misses counts"):
+        datasheet.resolution_text(yields, made, 0.99)
+
+
+def test_page_without_pin_row_fails(tmp_path):
+    path = tmp_path / "page.md"
+    path.write_text((CASES / "datasheet_page.md").read_text().replace("`nint3` to `nint0`", "`nint`"))
+    status = datasheet.main(["--run", str(RUN), "--config", CONFIG, "--core-run", str(CORE_RUN),
+                             "--core-config", CORE_CONFIG, "--sweeps", str(SWEEPS_NINT), "--datasheet", str(path)])
+    assert status == 1
 
 
 def test_status_never_reads_met_without_a_value():

@@ -3,7 +3,9 @@
 * as the bench's switches do, so each configuration reads its own node.
 
 .param vdd=1.8 rst_on=0 int_on=0 crx_ff=200 crxd_ff=120.125 cint_ff=150
+.param sw_cap_mim_ca=2e-15 mim_dw=0.15
 .param c_hold_rx=100f c_int_rx=50f c_hold_rxd=80f c_int_rxd=40f c_decide=200f c_reset=25f c_icm=400f
+.param c_gate=300f c_sum=600f
 .param hold={(1 - rst_on) * (1 - int_on)} integ={int_on * (1 - rst_on)}
 .param c_rx={hold * c_hold_rx + integ * c_int_rx + rst_on * 1p}
 .param c_rxd={hold * c_hold_rxd + integ * c_int_rxd + rst_on * 1p}
@@ -33,6 +35,14 @@ cmr mr 0 {c_icm}
 .ends
 .subckt stand_in_core
 xicmfb stand_in_icmfb
+rgp gp 0 100k
+cgp gp 0 {c_gate}
+rgn gn 0 100k
+cgn gn 0 {c_gate}
+rsp sump 0 100k
+csp sump 0 {c_sum}
+rsn sumn 0 100k
+csn sumn 0 {c_sum}
 .ends
 xint stand_in_core
 

@@ -18,7 +18,9 @@ The ladder gives `thp - thn` for each of the 16 taps, ideally `2 N VDD / 300`, a
 
 The untrimmed offset is not predicted. The zero-difference read on transistors measures it, and the model adds it as `N VDD offset_ff / Cint`, the referral of the offset rows. It keeps its sign in both reads, so it can turn a class into equal but never into the opposite one (`tests/test_model_equations.py` sweeps it from -3 to +3 fF).
 
-Noise (`model/noise.py`) is kT/C of both lines each clock plus the OTA's sampled noise in phi2, in reset and on the input common-mode loop, as the `.noise` bench (`benches/noise.sp`) prints them. `make model-sweeps` takes those figures from the noise bench's own runs. Like that bench's figure, it is an estimate from `.noise`, and only the sweeps' yields use it.
+The offset does not grow in proportion to N. The zero-difference read also prints its output at the same point of each earlier clock (`read_0_mv` to `read_8_mv`) and at the decision clock's edge (`decide_mv`). A line `a + b N` fitted to the outputs after 1 to 8 clocks gives a step `a`, which the reset's release and the last clock leave once, and a slope `b` for each clock, and the kick of the decision clock's edge (about -2.4 mV on the present core) is added to the step: the comparators see it, because at ss a 2 fF pair at N = 1 reads equal on transistors with 1.2 mV to spare before the edge. The output before the first clock is left out, because the first phi2 moves it by a fixed amount that belongs to the step. For a read of N clocks the model then takes `offset_ff = (a + b N) Cint / (N VDD)`. On the present core the step is about half of the offset at N = 8, so referred to the input the offset at N = 1 is about four times that at N = 8 (`doc/notes/core-reset-release-step.md`).
+
+Noise (`model/noise.py`) is kT/C of both lines each clock plus the OTA's sampled noise in phi2, in reset and on the input common-mode loop, as the `.noise` bench (`benches/noise.sp`) prints them. The reset's sample enters as the voltage it leaves on Caz, which the lines carry in every clock, and the step it leaves on Cint (`doc/notes/core-reset-noise-sample.md`); the model adds the two in full at any N, a bound for their correlation that the bench resolves at N = 8. `make model-sweeps` takes those figures from the noise bench's own runs. Like that bench's figure, it is an estimate from `.noise`, and only the sweeps' yields use it.
 
 ## Where each parameter comes from
 
@@ -28,7 +30,7 @@ Noise (`model/noise.py`) is kT/C of both lines each clock plus the OTA's sampled
 | `thresholds`, `v_inject` | `benches/model_references.sp` | the ladder's operating point with each tap selected alone |
 | `offset_high`, `offset_low` | `benches/model_references.sp` | each comparator's trip point at tap 8, bisection to 0.2 mV, on the real ladder |
 | `gain_settled`, `gain_phi2`, `icm_residual`, `swing_high`, `swing_low` | `benches/model_hold.sp` | the core held in phi2 with its bias, ladder and comparator loads: a differential charge step (summing nodes against output, settled and 240 ns after), a common-mode step (mean against charge), steps past either rail |
-| untrimmed offset | `benches/model_read.sp` at zero difference | one read of the channel's analog blocks with the offset bench's stimulus |
+| untrimmed offset, its step and slope | `benches/model_read.sp` at zero difference | one read of the channel's analog blocks with the offset bench's stimulus, the output before the decision and after each clock |
 
 The block decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they run the corner's models and the extracted core. The benches name all seven analog cells in `cell`, so that signoff supplies each one's netlist. The stimulus values (Cp = 121 fF, the baselines, dC, N = 8, the 2 MHz clock) are the benches' own and are passed to the decks. Their measurements are in `benches/model_*_measure.inc`, with known-answer decks in `tests/cases/model_*_known.sp`.
 
@@ -36,7 +38,7 @@ The block decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they run th
 
 `model` (`python3 -m model.agreement`) runs the block simulations, a read at 2 fF on the 58 fF baseline on transistors and the same read at zero difference for the offset. It prints `agreement_pct` (model against transistors), `gain_pct` (the model's output without offset against `8 dC VDD / Cint`), both outputs in mV, the offset and the capacitances. It also writes `params.json` in its run folder, which `make model-sweeps` reads.
 
-`model_mismatch` (`python3 -m model.mismatch`) runs the same block simulations with the sample's mismatch and the zero-difference reads on the 0 and 58 fF baselines. The model then reads the six pairs of the classify rows twice each, with each baseline's own offset, and prints `correct` with the offsets, both comparators' offsets and the tap error. Each block run draws its own mismatch from the sample's seed, which is a fair sample of the channel because the blocks' mismatches are independent.
+`model_mismatch` (`python3 -m model.mismatch`) runs the same block simulations with the sample's mismatch and the zero-difference reads on the 0 and 58 fF baselines. The model then reads the six pairs of the classify rows twice each, with each baseline's own offset, and prints `correct` with the offsets, both comparators' offsets and the tap error. It also prints each baseline's offset line (`offset_0_step_mv`, `offset_0_clock_mv`, `offset_58_step_mv`, `offset_58_clock_mv`), from the same two reads at no extra cost. Each block run draws its own mismatch from the sample's seed, which is a fair sample of the channel because the blocks' mismatches are independent.
 
 The planted fault `cint_size_model` resizes the schematic's Cint to 7.0 um while the layout keeps 8.0 um. The model then takes 102 fF and the transistors still run the drawn 133 fF, so the agreement row fails.
 
@@ -89,8 +91,10 @@ the offset bench's own stimulus.
 
 ## Known limits
 
+At small N the model is optimistic. On the drawn core the last phi1 of a read takes back about 17% of the last clock's step at ss (`doc/notes/core-reset-release-step.md`), which the hold run's gain does not see; at N = 8 that is about 2% of the output and inside the agreement row, but at N = 1 it is 17% of the signal. On the present core at ss the transistors read a 2 fF pair at N = 1 as equal without mismatch, while the model's yield at N = 1 is 0.55 over mismatch (`doc/model/sweeps.csv` of 2026-12-23 10:32 UTC), so the count from which the datasheet's table meets the yield is a lower bound until `classify_nint_short` holds.
+
 The model reads the output's change with the RX parasitic at 5 fF as about 7 to 9% from 121 to 484 fF, where the transistors read 0.4 to 5.1% in the CI run (and 14 to 15% with the difference on pixel B). The hold run sees the input common-mode loop's residue only in its small-signal settling, not the offset of the summing nodes' mean during a read, and the measured offset is taken at Cp = 121 fF only, so the model's parasitic curve in `doc/model/sweeps.csv` is not a figure for the parasitic rows.
 
 The offset reads use the whole 8 us read of the offset bench. A shorter settle before the read (reset released 1 or 1.5 us earlier) moved the offsets by up to 0.1 fF from sample to sample, and a core deck with MIM loads in place of the comparators moved them by 0.07 fF, so neither was kept. The sample therefore costs more than the minute that was its budget.
 
-`doc/model/sweeps.csv` is made by `make model-sweeps` outside CI, with 20 mismatch runs a corner for the offsets' spread and 1000 model samples for each yield; its header names the runs and the core's GDS that made it.
+`doc/model/sweeps.csv` is made by `make model-sweeps` outside CI, with 20 mismatch runs a corner for the offsets' spread and 1000 model samples for each yield; its header names the runs and the core's GDS that made it. At ss it also holds the yield against N from 1 to 16 (`yield_nint`). For that, each model sample draws its two offset lines together from the mean and covariance of the 20 runs' lines, reads them at N, takes the thresholds of tap N and the noise of N clocks, and classifies the six pairs of the classify rows. `doc/datasheet.md` states the result.
