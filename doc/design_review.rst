@@ -213,10 +213,29 @@ channel added the R6 cases.
        offset, because the RX summing node ends each phi2 about 0.9 mV from the level the line
        is reset to, and the extra 363 fF of line carries that into the integrator every clock.
      - serious
-     - Symmetric redraw of the core.
+     - *pending*. The core is to be redrawn symmetric about its centre line, so that every
+       coupling onto one summing node or gate reaches its partner too. A first symmetric
+       drawing (DRC- and LVS-clean) read at most 2.4% (``parasitic``) and 2.9%
+       (``parasitic_58``) at tt, ss and ff, with one read's offset within 0.04 fF of zero, and
+       an earlier cut of it 1.9 to 2.7% at the two crossings, but it left the outputs'
+       common mode at 0.57 V against VCM at 0.90 V at tt, and the comparators then missed 2 fF
+       pairs, so it was not kept.
      - Project rows ``parasitic`` and ``parasitic_58`` of ``signoff/crossing.toml`` at both
        crossings, on the extracted core; the crossing runs, now on the extracted core
        (``doc/crossings.md``).
+   * - R6-2
+     - Classify deck on the extracted core, 2 fF on 0 fF, nint = 1, no mismatch: at ss read 1
+       gives +9.45 mV and read 2 -21.4 mV against a 10.8 mV threshold, so the pair reads equal
+       (margin -0.14 fF). One read's offset fits a + bN with a = -8.1 mV and b = -1.3 mV a clock
+       at tt (-5.2 and -0.9 at ss), and referred to the input it grows as 1/N. The schematic
+       core reads no offset at any N.
+     - serious
+     - *pending*. About 40% of a is the step when reset opens and the rest comes in the last
+       phi1 and the decision clock's edge (``doc/notes/core-reset-release-step.md``). Opening
+       the auto-zero switches or the hold switches a few ns first did not help at ss, so the
+       phase generator is unchanged. The symmetric redraw of R6-1 is the remedy in hand. The
+       datasheet states the model's yield against ``nint``.
+     - Project row ``classify_nint_short`` (2 fF at nint = 1 and 2, tt and ss), pending.
    * - R6-3
      - ``cm_stability`` left out phi1, which an earlier measurement had found to be the input
        common-mode loop's worst configuration (44.7 deg at ff under a heavier comparator load,
@@ -229,7 +248,7 @@ channel added the R6 cases.
        70.7, 68.1 and 69.1 deg at tt, ss and ff (``signoff sim signoff/readout.toml loop``).
      - ``cm_stability``; the loop measurement's tests of the hold step (either sign, slow and
        fast VCM steps, and a loop that does not move).
-   * - R6-5
+   * - R6-4
      - ``integrator:spec:core_parasitic`` stood in ``signoff/pending`` with a ``tool:`` reason.
        The core bench held the channel's bias, ladder, phase generator and TX drivers, which
        have no layout, and signoff holds a row to the schematic while any cell of its bench is

@@ -32,12 +32,14 @@ integrator's own offset cannot flip a class, only turn it into equal.
 
 The integrator core (`rdo_integrator`) is drawn by `layout/rdo_integrator.tcl` and every row that
 names it runs on its extracted netlist (Magic, capacitance only); the other blocks are
-schematics with estimated wire loads. The figures below are from `signoff run
-signoff/readout.toml` and `signoff run signoff/integrator.toml` of 2026-12-23, run locally on the
-committed sources, over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res high) and
-ff (1.98 V, 85 C, cap and res low). Rows marked *project* are the project's own, from the design
-review. The channel's configuration ends in SIGNOFF PASS; the core's ends in SIGNOFF OPEN, with
-its one row `core_parasitic` open in `signoff/pending` for a `tool:` reason.
+schematics with estimated wire loads. The figures below are from the clean-clone `.ci/run` of
+commit 2f13659 on 2026-12-23 (`signoff run` of `signoff/readout.toml`, `signoff/integrator.toml`
+and `signoff/crossing.toml`), over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res
+high) and ff (1.98 V, 85 C, cap and res low), and for the crossing configuration two crossings of
+the specification's ranges. Rows marked *project* are the project's own, from the design review.
+The core's configuration ends in SIGNOFF PASS. The channel's and the crossing's end in SIGNOFF
+OPEN, with three rows not met and listed in `signoff/pending`: `classify_nint_short` at ss and the
+two crossing rows at ff with res and cap high.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -46,12 +48,12 @@ its one row `core_parasitic` open in `signoff/pending` for a `tool:` reason.
 | read_time: start to valid | at most 11 us | 10.742 us | all | extracted core | met |
 | supply_current: average over a double read | at most 180 uA | 109.1 uA | tt | extracted core | met |
 | parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 4.20% | ff | extracted core | met |
-| noise: input-referred, 8 integrations | at most 0.1 fF | 0.057 fF | ss | extracted core (.noise estimate) | met |
-| noise_stretch | at most 0.05 fF | 0.057 fF | ss | extracted core (.noise estimate) | missed (stretch, gates nothing) |
+| noise: input-referred, 8 integrations | at most 0.1 fF | 0.041 fF | ss | extracted core (.noise estimate) | met |
+| noise_stretch | at most 0.05 fF | 0.041 fF | ss | extracted core (.noise estimate) | met (stretch) |
 | mismatch_yield: 2 fF classified right, 100 samples | at least 0.99 | 1.00 | ss | model, offsets from the extracted core | met |
 | model_agreement: output after 8 integrations, 2 fF on 58 fF | at most 5% | 2.77% | ss | model against extracted core | met |
 | dm_stability: differential loop phase margin | at least 60 deg | 69.4 deg | ss | extracted core | met |
-| cm_stability: CMFB and input common-mode loops | at least 45 deg | 62.0 deg | ff | extracted core | met |
+| cm_stability: CMFB and input common-mode loops, reset, integrating and hold | at least 45 deg | 62.0 deg | ff | extracted core | met |
 | bias_startup: 1 and 100 us ramps | at most 20 us | 0.59 us | ss | schematic | met |
 | selftest_open_path: open RX-side injection flagged | at least 1 | 1 | - | logic bench on the model | met |
 | logic_bench: failed checks | at most 0 | 0 | - | logic bench on the model | met |
@@ -66,9 +68,14 @@ its one row `core_parasitic` open in `signoff/pending` for a `tool:` reason.
 | *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.046 fF | ss | extracted core | met |
 | *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 0.078 mV | ss | extracted core | met |
 | *project* classify_nint: 2 fF at nint = 4 and 15 | at least 1 | 1 | tt | extracted core | met |
+| *project* classify_nint_short: 2 fF on 0 fF at nint = 1 and 2, tt and ss | at least 1 | 0 | ss, nint = 1 | extracted core | missed, pending |
 | *project* classify_saturated: 58 fF pairs on the 58 fF baseline | at least 1 | 1 | ss | extracted core | met |
 | *project* inject_classify: test mode, inj = 00 to 11 | at least 1 | 1 | all | extracted core | met |
 | *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 92.0% | ss | extracted core | met |
+| core_parasitic (`integrator.toml`): as parasitic, the core driven alone | at most 5% | 3.90% | ss | extracted core | met |
+| *project* core_width (`integrator.toml`) | at most 50 um | 45.0 um | - | drawn core | met |
+| *project* parasitic at ff, 1.98 V, 85 C, res and cap high (`crossing.toml`) | at most 5% | 5.03% | ff crossing | extracted core | missed, pending |
+| *project* parasitic_58 at the same crossing (`crossing.toml`) | at most 5% | 5.50% | ff crossing | extracted core | missed, pending |
 
 `make model-sweeps` (outside CI, 2026-12-23, on the same sources, 26 min) gives a yield of 1.00 at each
 of tt, ss and ff over 1000 model samples, with the offsets' spread from 20 mismatch runs a corner;
@@ -80,9 +87,37 @@ in ten clocks), which d_cosim does not draw; with it the channel takes about 113
 (limit 180 uA).
 
 The drawn core is 45.0 um wide and 320.3 um tall, with zero DRC errors in Magic's and the kit's
-KLayout rules and an LVS match. Its locked row `core_parasitic` reads 3.41% at tt, 3.19% at ss
-and 2.85% at ff on the extracted core and stays open with a `tool:` reason, because signoff fails
-a bench that also holds undrawn blocks. The core's width is held by the project row `core_width` (at most 50 um).
+KLayout rules and an LVS match. Its locked row `core_parasitic` runs on the drawn core alone: the
+core bench holds only `rdo_integrator` and feeds its bias currents, VCM, phases and TX steps from
+sources with the levels, output impedances and edges measured in the channel
+(`doc/notes/core-bench-sources.md`). It reads 3.26% at tt, 3.90% at ss and 2.47% at ff, against
+the channel's 3.14%, 3.94% and 4.20%. The gap at ff is the present drawing's sensitivity to
+reset's edges. The channel's parasitic deck allows 5 ns steps and its phase edges set no
+breakpoints, and rerunning it at ff with smaller steps gave 3.49% (0.5 ns), 2.11% (0.2 ns) and
+3.27% (0.1 ns), so the channel's parasitic figures carry about 1% of time-step spread on this
+drawing (`doc/notes/layout-parasitic-crossing.md`). The core's width is held by the project row
+`core_width` (at most 50 um).
+
+A review of the finished channel found the drawn core's systematic error, not its mismatch, behind
+two misses (`doc/design_review.rst`, R6-1 and R6-2). At ff transistors with res and cap high,
+1.98 V and 85 C, the parasitic row reads 5.03% on 0 fF and 5.50% on 58 fF, because the RX
+summing node ends each phi2 about 0.9 mV from the level the line is reset to. These two cases are
+the configuration `signoff/crossing.toml` in CI, open in `signoff/pending`. And one read's offset
+fits a + bN, with a = -8.1 mV and b = -1.3 mV a clock at tt (-5.2 and -0.9 mV at ss), so a 2 fF
+pair at nint = 1 reads equal at ss (`classify_nint_short`, `doc/notes/core-reset-release-step.md`).
+Opening the auto-zero or the hold switches first did not help. The schematic core shows neither.
+A drawing symmetric about the core's centre line is the remedy in hand. Its first cut (kept on the branch
+`symmetric-core`, not merged) is DRC- and LVS-clean and read at most 2.4% on `parasitic`, 2.9% on
+`parasitic_58` and 0.04 fF of offset at tt, ss and ff, but its outputs' common mode sat at 0.57 V
+against VCM at 0.90 V at tt, and the comparators then missed 2 fF pairs, so it is not in the
+channel.
+
+The datasheet states the resolution against the integration count from the model's yield over
+mismatch at ss, with each sample's offset taken as a + bN from its transistor reads (`make
+model-sweeps` of 2026-12-23, 20 transistor samples, 1000 model samples, on the present drawing):
+0.553 at N = 1, 0.91 at N = 2, 0.995 at N = 3 and 1.0 from N = 4 to 16. The model misses a loss
+of about 17% of the last clock's signal in the last phi1 at N = 1, so N = 3 is a lower bound
+(`doc/model.md`).
 
 Three findings on the drawn core shaped it (`doc/notes/`, `doc/design_review.rst` R5-1 to R5-3).
 First, clock edges coupled unequally into the floating RX and dummy lines gave a steady offset of
@@ -108,8 +143,18 @@ common-mode loop is closed on itself in the same clock. The residual offset keep
 both reads, so it can still only turn a class into equal. The crossing corners (ss and ff at
 1.62 V and 85 C, ff at 1.98 V and -20 C, sf and fs, and the passives against the transistors)
 were run once on the schematic outside CI by `make crossings` and all passed; the results are in
-`doc/crossings.md`. They were not run again after the ladder, Cint and core changes of
-2026-12-23.
+`doc/crossings.md`. Their configuration now runs the extracted core, but `make crossings` has not
+been run again since, so `doc/crossings.md` is still that schematic record of 2026-12-22. One
+crossing on the extracted core, ff with res and cap high at 1.98 V and 85 C, was run alone and
+missed the parasitic rows as above.
+
+The noise row's reset term changed in its measurement, not in the circuit
+(`doc/notes/core-reset-noise-sample.md`). The bench used to take the outputs' whole noise in the
+reset configuration as the sample that Caz stores, but the auto-zero switch against Caz filters
+it. It now takes, as one correlated .noise quantity, what a read keeps after 8 clocks: Caz's
+voltage carried by the lines and what Cint keeps when reset opens. The summing node's capacitance
+in that sum is an estimate (408 fF at tt against 460 to 500 fF in the extraction, under 2% of the
+figure at ss). The figure at ss went from 0.057 to 0.041 fF, so `noise_stretch` is now met.
 
 The planted faults were all caught: `inject_taps_swapped` by `inject_classify`,
 `decide_valley_same_phase` (an RTL slip in the decision table) by `logic_bench`,
@@ -120,15 +165,15 @@ signoff's own table words every status "on the schematic", since most blocks are
 run's `build/signoff/readout/netlists/rdo_integrator.spice` is the Magic extraction that the
 rows simulated.
 
-`.ci/run` on a clean clone of commit 4186f01 with an empty HOME took 41 min 17 s on 8 cores on
-2026-12-23 (rc 0; the channel's rows 29.8 min, its three planted faults 10.3 min, the core's
-configuration under a minute), over the 30 minutes aimed at; a `signoff run
-signoff/readout.toml` of the same sources on the same machine an hour earlier took 32 min 19 s.
-The clean-clone run of the last CI-passing commit before these changes took 47 min 9 s here and
-37.6 min on the CI machine. ngspice's KLU solver (`[spice] options = "klu"` in both
-configurations, the same answers as the default solver to the last printed digit on a classify
-run and a model read) and 10 ns steps in the model's read deck brought a mismatch sample from
-91 s to 58 s of CPU on average (47 to 75 s).
+`.ci/run` on a clean clone of commit 2f13659 with an empty HOME took 25 min 23 s on 8 cores on
+2026-12-23 (rc 0; `time`: 157.5 CPU-minutes user). The channel's rows took 18.3 min and its three
+planted faults 6.2 min, the crossing and core configurations under a minute each. That is within
+the 30 minutes aimed at, but over the 150 CPU-minutes that would let a 2-core machine finish
+within CI's two hours. The 100 mismatch samples of `model_mismatch` (41 to 56 s of CPU each) and
+the 36 whole-channel classify runs (about 67 s each at tt) take most of it. ngspice's KLU solver
+(`[spice] options = "klu"`, the same answers as the default solver to the last printed digit on a
+classify run and a model read) and 10 ns steps in the model's read deck keep a mismatch sample
+under a minute.
 
 ## Use
 
@@ -170,6 +215,6 @@ of the specification not built yet.
 | `model/` | The behavioural model in Python, with its two signoff benches (`python3 -m model.agreement`, `python3 -m model.mismatch`) and the sweeps |
 | `flow/` | The logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`) |
 | `benches/` | ngspice decks for the signoff rows |
-| `signoff/` | The configurations (`readout` for the channel, `integrator` for the drawn core), the locked limits and the pending list |
+| `signoff/` | The configurations (`readout` for the channel, `integrator` for the drawn core, `crossing` for the channel's parasitic rows at two crossings), the locked limits and the pending list |
 | `tests/` | The project's own tests; `tests/cases/` holds their inputs, `tests/logic/` the cocotb logic bench, `tests/faults/` the planted faults |
 | `doc/` | Datasheet, model note, design review table, design notes, the crossing record and the layout pictures |
