@@ -54,6 +54,7 @@ class Config:
     specs: list
     benches: dict
     layouts: dict = field(default_factory=dict)
+    cells: list = field(default_factory=list)
 
 
 @dataclass
@@ -114,7 +115,7 @@ def read_report(path):
 
 def read_config(path):
     path = Path(path)
-    specs, corners, benches, layouts, name = [], [], {}, {}, path.stem
+    specs, corners, benches, layouts, cells, name = [], [], {}, {}, [], path.stem
 
     def load(file, origin):
         if not file.is_file():
@@ -134,6 +135,7 @@ def read_config(path):
             specs.append(dict(spec, origin=origin))
         for bench in data.get("bench", []):
             benches[bench["name"]] = bench
+        cells.extend(data.get("library", {}).get("cells", []))
         for cell in data.get("cell", []):
             if cell.get("layout"):
                 layouts[cell["name"]] = cell["layout"]
@@ -141,7 +143,7 @@ def read_config(path):
     load(path, "project")
     if not specs:
         raise DatasheetError(f"{path}: no [[spec]] rows")
-    return Config(name, corners, specs, benches, layouts)
+    return Config(name, corners, specs, benches, layouts, cells)
 
 
 # Figures
@@ -218,6 +220,8 @@ def source(spec, config, values):
             raise DatasheetError(f"{spec['name']}: no source named for command bench {bench_name}")
         return COMMAND_SOURCES[bench_name]
     if spec.get("cell") in config.layouts:
+        if config.cells and set(config.cells) <= set(config.layouts):
+            return "extracted core"
         return "extracted core, other blocks schematic"
     return "schematic"
 

@@ -168,6 +168,7 @@ def test_table_status_and_source(page):
     assert table_line(page, "noise_stretch")[9] == "stretch, missed, gates nothing"
     assert table_line(page, "core_parasitic")[9] == "open, `tool:` pending"
     assert table_line(page, "core_width*")[8:] == ["drawn layout", "met"]
+    assert table_line(page, "core_parasitic")[8] == "extracted core"
     assert "| `integrator_gain` | **not met**, pending | 89% at ss on the extracted core. |" in page
     assert "| `mismatch_yield` | not run, pending | Not built: the model's mismatch bench. |" in page
 

@@ -1,6 +1,9 @@
 # Datasheet test configuration of a drawn core: project part
 include = "tests/cases/datasheet_core_limits.toml"
 
+[library]
+cells = ["rdo_integrator"]
+
 [[cell]]
 name = "rdo_integrator"
 layout = "build/layout/rdo_integrator.gds"
