@@ -4,21 +4,13 @@ import numpy as np
 import pytest
 
 from conftest import CASES, run_deck
-from model import Params, bench, ladder, noise
+from model import bench, noise
 from model.sweeps import model_yield
+from test_model_equations import ideal_params
 
 CLOCKS = CASES / "model_read_clocks_known.sp"
 
 
-def ideal_params(**changes):
-    values = dict(
-        corner="test", vdd=1.62, temperature=-20.0, c_int=150e-15, c_int_layout=0.0, c_summing=0.0,
-        c_inject=9.2e-15, v_inject=1.62 * 2 / 9.2, c_rx_switch=0.0, gain_phi2=1e15, gain_settled=1e15,
-        icm_residual=0.0, swing_high=1.5, swing_low=-1.5,
-        thresholds=tuple(ladder.ideal_threshold(tap, 1.62) for tap in range(1, 17)),
-    )
-    values.update(changes)
-    return Params(**values)
 
 
 QUIET = {"tap_error_pct": (0.0, 0.0), "comparator_h_mv": (0.0, 0.0), "comparator_l_mv": (0.0, 0.0),
