@@ -88,7 +88,9 @@ XCQRXD rxd qrxd sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCSRX rx srx sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
 XCSRXD rxd srxd sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
 
-.tran 1n {t_end}
+* 3 ns steps: against the 1 ns default the summing node's settled step moves by 0.5% and the
+* output's steps by under 0.1%, in a third of the time (ss, symmetric core)
+.tran 1n {t_end} 0 3n
 
 .include $ROOT/benches/model_hold_measure.inc
 .end

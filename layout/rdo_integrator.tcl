@@ -1,7 +1,4 @@
-# Integrator core: kit generator devices in rows, routed through channels between them.
-# Transistor rows send their terminals up on metal2 and capacitor rows send their plates down on
-# metal4, so a channel of metal3 tracks can serve the row below and the row above at once.
-# Nets that reach more than one channel get a metal4 trunk.
+# Integrator core, drawn as two mirror halves about a vertical axis
 
 # Device sizes, as in the schematic (um). A transistor is drawn in that many fingers of W / fingers;
 # a capacitor in units x units squares of W / units.
@@ -47,7 +44,7 @@ set sizes {
   icm.CC      {cap_mim_m3_1  7    7    1}
   icm.MPKn    {nfet_01v8_lvt 0.42 0.15 1}
   icm.MPKp    {pfet_01v8_lvt 0.42 0.35 1}
-  icm.CF      {cap_mim_m3_1  10   10   2}
+  icm.CF      {cap_mim_m3_1  10   10   1}
   icm.CCX     {cap_mim_m3_1  16   16   1}
   icm.CS      {cap_mim_m3_1  7    7    1}
   icm.CR      {cap_mim_m3_1  7    7    1}
@@ -163,42 +160,9 @@ set table $devices
 set devices [dict create]
 foreach {name key nets} $table {dict set devices $name [list $key $nets]}
 
-# Floorplan, bottom to top. Each band fills rows of at most $fill um, a group never split; a
-# transistor item is DEVICE:FINGERS, a capacitor item one unit, and a dummy takes its device's
-# size with every terminal on its body (capacitors: on vss).
-set fill 45.0
-set fill_cap 37.0
-set floorplan {
-  {cap {CAZP CAZN CAZN CAZP}}
-  {cap {CAZN CAZP CAZP CAZN}}
-  {mos {dummy:ota_MINA:1 ota_MINA:1 ota_MINB:1 ota_MINB:1 ota_MINA:1 dummy:ota_MINA:1}}
-  {mos {dummy:ota_MINA:1 ota_MINB:1 ota_MINA:1 ota_MINA:1 ota_MINB:1 dummy:ota_MINA:1}}
-  {mos {ota_MNSA:1 ota_MNFA:2 ota_MNCA:1 ota_MNCB:1 ota_MNFB:2 ota_MNSB:1}}
-  {mos {ota_MTAIL:4 ota_MNB:1 ota_MNCP:1 ota_MNCN:1} {ota_MPCA:1 ota_MPCB:1 ota_MPCB:1 ota_MPCA:1}}
-  {mos {ota_MPFA:3 ota_MPFB:3 ota_MPFB:3 ota_MPFA:3}}
-  {mos {ota_MPB:4 ota_MPNB:1 ota_MPCN:1 ota_MPCP:1}}
-  {mos {MZPN:1 MZPP:1 MZDPN:1 MZDPP:1} {MZNN:1 MZNP:1 MZDNN:1 MZDNP:1}}
-  {mos {MHPN:1 MHPP:1 MHNN:1 MHNP:1}}
-  {mos {rx_HOLDn:1 rx_HOLDp:1 rx_INTp:1 rx_INTn:1} {rxd_HOLDn:1 rxd_HOLDp:1 rxd_INTp:1 rxd_INTn:1}}
-  {cap {CINTP CINTN CINTN CINTP}}
-  {cap {CINTN CINTP CINTP CINTN}}
-  {mos {cmfb_M1An:1 cmfb_M1Ap:1 cmfb_M2An:1 cmfb_M2Ap:1} {cmfb_M1Bn:1 cmfb_M1Bp:1 cmfb_M2Bn:1 cmfb_M2Bp:1}
-       {cmfb_M1Cn:1 cmfb_M1Cp:1 cmfb_M2Cn:1 cmfb_M2Cp:1} {cmfb_M1Dn:1 cmfb_M1Dp:1 cmfb_M2Dn:1 cmfb_M2Dp:1}}
-  {cap {cmfb_CSP cmfb_CSN cmfb_CSN cmfb_CSP}}
-  {cap {cmfb_CSN cmfb_CSP cmfb_CSP cmfb_CSN}}
-  {cap {cmfb_CCP cmfb_CCN}}
-  {mos {icm_MPT:4 icm_MPL:4} {icm_MPL:4 icm_MPB:4}}
-  {mos {icm_MSA:1 icm_MRA:1 icm_MRB:1 icm_MSB:1} {icm_MMA:1 icm_MMB:1 icm_MDRV:1}}
-  {mos {icm_MZSn:1 icm_MZSp:1 icm_MZYn:1 icm_MZYp:1} {icm_MZRn:1 icm_MZRp:1 icm_MZXn:1 icm_MZXp:1}
-       {icm_MPKn:1 icm_MPKp:1}}
-  {cap {icm_CS1 icm_CR1} {icm_CR2 icm_CS2} {icm_CC}}
-  {cap {icm_CFP icm_CFN icm_CFN icm_CFP}}
-  {cap {icm_CFN icm_CFP icm_CFP icm_CFN}}
-  {cap {icm_CCX}}
-}
-
-# Rules and pitches (um)
-set width 50.0
+# Outline and pitches (um)
+set width 49.5
+set axis [expr {$width / 2}]
 set margin 0.5
 set gap_mos 1.4
 set gap_cap 1.65
@@ -208,31 +172,148 @@ set trunk 0.4
 set trunk_pitch 0.8
 set cap_clear 1.5
 
-# Clock edges coupled unequally into the summing nodes read as signal, so clocks get no track
-# beside a high-impedance net, and their trunks keep this far from one. VCM counts as one: the
-# lines, the summing nodes and both loops' stored references take their reset level from it, and
-# reset's edge beside it moved it by mV just as they were released.
+# The left half carries the P side of the integrator: RX, sump, gp, outn (Cint joins sump to
+# outn), the folding node fa, and the CMFB's N half, which samples outn.
+set partner {rx rxd sump sumn gp gn outn outp fa fb sa sb bn bp tn tp}
+set mirror [dict create]
+foreach {a b} $partner {dict set mirror $a $b; dict set mirror $b $a}
+proc other {net} {
+  expr {[dict exists $::mirror $net] ? [dict get $::mirror $net] : $net}
+}
+
+# Rows, bottom to top: name, kind, gap at the axis, items from left to right. Item i and item
+# n - 1 - i are a mirror pair of the same size; the right one is drawn flipped. An odd row has its
+# middle item centred on the axis. A transistor item is DEVICE:FINGERS, a capacitor item one unit,
+# and a dummy takes its device's size with every terminal on its body.
+set rows {
+  cf    cap 1.65 {icm_CFP icm_CFN}
+  ccx   cap 0    {icm_CCX}
+  cc    cap 0    {icm_CC}
+  lload mos 1.4  {icm_MPL:4 icm_MPL:4}
+  lbias mos 1.4  {icm_MPT:2 icm_MPB:2 icm_MPB:2 icm_MPT:2}
+  lpair mos 1.4  {icm_MMA:1 icm_MSA:1 icm_MSB:1 icm_MDRV:1 icm_MRB:1 icm_MRA:1 icm_MMB:1}
+  lswn  mos 1.4  {icm_MZYn:1 icm_MZSn:1 icm_MPKn:1 icm_MZRn:1 icm_MZXn:1}
+  lswp  mos 1.4  {icm_MZYp:1 icm_MZSp:1 icm_MPKp:1 icm_MZRp:1 icm_MZXp:1}
+  cr    cap 1.65 {icm_CR1 icm_CR2}
+  cs    cap 1.65 {icm_CS1 icm_CS2}
+  cint1 cap 1.65 {CINTP CINTN CINTP CINTN}
+  cint2 cap 1.65 {CINTN CINTP CINTN CINTP}
+  insw  mos 1.4  {rx_HOLDn:1 rx_HOLDp:1 rx_INTp:1 rx_INTn:1 rxd_INTn:1 rxd_INTp:1 rxd_HOLDp:1 rxd_HOLDn:1}
+  hold  mos 1.4  {MHPN:1 MHPP:1 MHNP:1 MHNN:1}
+  az    mos 1.4  {MZPN:1 MZPP:1 MZDPN:1 MZDPP:1 MZDNP:1 MZDNN:1 MZNP:1 MZNN:1}
+  caz1  cap 1.65 {CAZP CAZN CAZP CAZN}
+  caz2  cap 1.65 {CAZN CAZP CAZN CAZP}
+  in1   mos 1.4  {dummy:ota_MINA:1 ota_MINA:1 ota_MINB:1 ota_MINA:1 ota_MINB:1 dummy:ota_MINB:1}
+  in2   mos 1.4  {dummy:ota_MINA:1 ota_MINB:1 ota_MINA:1 ota_MINB:1 ota_MINA:1 dummy:ota_MINB:1}
+  tail  mos 1.4  {ota_MTAIL:2 ota_MNB:1 ota_MTAIL:2}
+  vcn   mos 1.4  {ota_MNCN:1}
+  sink  mos 1.4  {ota_MNSA:1 ota_MNFA:2 ota_MNCA:1 ota_MNCP:1 ota_MNCB:1 ota_MNFB:2 ota_MNSB:1}
+  pcas  mos 1.4  {ota_MPCA:2 ota_MPCN:1 ota_MPCB:2}
+  fold  mos 1.4  {ota_MPFA:6 ota_MPCP:1 ota_MPFB:6}
+  pbias mos 1.4  {ota_MPB:2 ota_MPNB:1 ota_MPB:2}
+  csw1  mos 1.4  {cmfb_M1Cn:1 cmfb_M1Cp:1 cmfb_M1Dn:1 cmfb_M1Dp:1 cmfb_M1Bp:1 cmfb_M1Bn:1 cmfb_M1Ap:1 cmfb_M1An:1}
+  csw2  mos 1.4  {cmfb_M2Cn:1 cmfb_M2Cp:1 cmfb_M2Dn:1 cmfb_M2Dp:1 cmfb_M2Bp:1 cmfb_M2Bn:1 cmfb_M2Ap:1 cmfb_M2An:1}
+  cs1   cap 1.65 {cmfb_CSN cmfb_CSP cmfb_CSN cmfb_CSP}
+  cs2   cap 1.65 {cmfb_CSP cmfb_CSN cmfb_CSP cmfb_CSN}
+  cc2   cap 1.65 {cmfb_CCN cmfb_CCP}
+}
+
+# Capacitor rows that keep a channel of their own above a transistor row. CR's plates would
+# otherwise cross the loop's switch channel, where ms and mr share a track as mirror images.
+set own_channel {cr}
+
+# Channels: the tracks of each channel from the bottom up, one net per track, or a mirror pair
+# sharing a track when neither crosses the axis (each then reaches only the trunks on its own
+# side). A transistor row's channel is above it; a capacitor row sends its plates down into the
+# channel below it, which it shares with a transistor row there. Names are those of the rows
+# they serve. A net written NET+ is an extra track of NET between its trunks, with no pins, to
+# keep two other tracks apart.
+# Where both nets of a pair cross the axis they cannot share a track, so their order is nested
+# (sump and sumn between outn and outp, or between gp and gn) or swapped from one channel to the
+# next (fa and fb beside the tail, ms and mr under CR and CS), to give each the same neighbours.
+# Clocks take the outer tracks of the CMFB channels, away from cmfb and vbref, and vcm the
+# lowest: with a clock beside them, 1.4 to 1.9 fF more of c1b than c1 on vbref and of c2b than
+# c2 on cmfb moved the outputs' common mode and cost about 0.7% of the parasitic row at ss.
+set channels {
+  cf    {{icm} {sump sumn}}
+  ccx   {{kx} {x2}}
+  cc    {{x2} {icm}}
+  lload {{ibi} {icm} {vdd}}
+  lbias {{ibi} {vdd} {icm_tail}}
+  lpair {{icm} {x2} {x1} {vss} {ms mr} {icm_tail}}
+  lswn  {{ms mr} {vcm} {vss} {rst} {icm} {kx}}
+  lswp  {{ms mr} {vcm} {vdd} {rstb} {icm} {kx}}
+  cr    {{ms} {mr} {vcm}}
+  cs    {{mr} {ms} {sump sumn}}
+  cint1 {{vss+} {outn} {sump} {sumn} {outp} {vss+}}
+  cint2 {{outn} {sump} {sumn} {outp}}
+  insw  {{rx rxd} {sump sumn} {vcm} {vdd} {vss} {p1} {p1b} {p2} {p2b}}
+  hold  {{rst} {rstb} {vss} {vdd} {vcm} {sump sumn}}
+  az    {{rst} {rstb} {vss} {outn} {vdd} {outp} {vss+} {gp} {sump} {sumn} {gn} {vss+}}
+  caz2  {{gp} {sump} {sumn} {gn}}
+  in1   {{gp} {gn} {vss} {ota_tail} {fa} {fb}}
+  in2   {{gn} {gp} {vss} {ota_tail} {fb} {fa}}
+  tail  {{vss} {vbref} {ota_tail}}
+  vcn   {{vss} {vcn}}
+  sink  {{vss} {vbref} {vcp} {cmfb} {vcn} {sa sb} {outn outp}}
+  pcas  {{vdd} {vcp} {vcn} {ibo} {fa fb} {outn outp}}
+  fold  {{vdd} {ibo} {vcp} {fa fb}}
+  pbias {{vdd} {ibo} {vbref}}
+  csw1  {{vcm} {vss} {c1} {c1b} {vdd} {vbref} {bn bp} {tn tp}}
+  csw2  {{c2} {c2b} {vdd} {vss} {cmfb} {outn outp} {vss+} {bn} {tn} {tp} {bp}}
+  cs2   {{bn} {tn} {tp} {bp}}
+  cc2   {{outn outp} {cmfb}}
+}
+
+# Trunks on metal4, at column k of the left edge ($margin + 0.2 + k * trunk_pitch) or on the
+# axis. A pair is the left net's trunk, mirrored for its partner; both puts a shared net's trunk
+# at column k on each side; left and right put it on one side only; a trunk may be bounded by two
+# channels. The loop's sense node ms and reference node mr swap columns 4 and 6 from one side to
+# the other, with the sump trunk between them, so each sees sump, sumn, rst, rstb and icm alike:
+# 0.2 fF more of rst on ms than on mr doubled the parasitic row at ss. The sump trunk steps to
+# column 4 in the channel under Cint to pass Caz.
+set trunks {
+  vss      {both 0}
+  outn     {pair 1}
+  vdd      {both 2}
+  vcm      {both 3}
+  ms       {{left 4} {right 6}}
+  mr       {{right 4} {left 6}}
+  sump     {{pair 5 cf cint1} {pair 4 cint1 caz2}}
+  gp       {pair 5}
+  icm_tail {both 8}
+  icm      {both 10}
+  rst      {both 11}
+  rstb     {both 12}
+  x2       {both 13}
+  kx       {both 14}
+  ibi      {axis}
+  fa       {pair 9}
+  vbref    {both 10}
+  vcn      {both 11}
+  vcp      {both 12}
+  ibo      {both 13}
+  ota_tail {axis}
+  cmfb     {axis}
+  bn       {pair 6}
+  tn       {pair 7}
+}
+
+# Separation. Clock edges coupled unequally into the summing nodes read as signal, so no clock
+# track runs beside a quiet net, and clock trunks keep $shield from one. The floating gates and
+# the loop's stored nodes keep apart from the swinging nets in the same way, because a fF from an
+# output onto one of them is a second feedback path.
 set quiet {sump sumn gp gn outp outn ms mr rx rxd vcm}
 set noisy {p1 p1b p2 p2b rst rstb c1 c1b c2 c2b}
-set shield 3.0
-# The OTA's gates and the input common-mode loop's sense and reference gates float after reset on
-# a few hundred fF. A fF from an output or from the loop's output beside one of them is a second,
-# wrong feedback path: the summing nodes then follow the output (a fF on the OTA's gate leaves
-# 1/100 of the output on them) and the lines charge to that error each clock. So these nets keep
-# apart as the clocks do.
 set floating {gp gn ms mr}
-set swinging {outp outn icm kx bp bn tp tn cmfb vbref fa fb ota_tail}
+set swinging {outp outn icm kx bp bn tp tn cmfb vbref fa fb ota_tail x2}
+set shield 3.0
 proc apart {a b one other} {
   expr {([lsearch $a $one] >= 0 && [lsearch $b $other] >= 0) ||
         ([lsearch $b $one] >= 0 && [lsearch $a $other] >= 0)}
 }
-# VCM moves by a mV as the lines settle on it in phi1; beside only one summing node, that would
-# read as signal
-set sums {sump sumn}
-set reference {vcm}
 proc clash {one other} {
-  expr {[apart $::quiet $::noisy $one $other] || [apart $::floating $::swinging $one $other] ||
-        [apart $::sums $::reference $one $other]}
+  expr {[apart $::quiet $::noisy $one $other] || [apart $::floating $::swinging $one $other]}
 }
 
 set root [pwd]
@@ -284,7 +365,7 @@ proc extent {rects} {
   return $b
 }
 
-# Generate one item at the origin: {name def shapes bbox}
+# Generate one item away from the drawing: {name shapes bbox}
 set count 0
 set cache [dict create]
 proc make_item {model params} {
@@ -302,36 +383,32 @@ proc make_item {model params} {
   set found [dict get $::cache $def]
   set all {}
   dict for {layer rects} $found {lappend all {*}$rects}
-  return [list $name $def $found [extent $all]]
+  return [list $name $found [extent $all]]
 }
 
-# Items of the floorplan
 proc item_of {token} {
   global sizes devices
   set parts [split $token :]
   set dummy [expr {[lindex $parts 0] eq "dummy"}]
   if {$dummy} {set parts [lrange $parts 1 end]}
   lassign $parts device fingers
-  if {![dict exists $devices $device]} {error "floorplan: no device $device"}
+  if {![dict exists $devices $device]} {error "rows: no device $device"}
   lassign [dict get $devices $device] key nets
   lassign [dict get $sizes $key] model w l split
   if {$model eq "cap_mim_m3_1"} {
-    if {$dummy} {set nets {vss vss}}
-    return [list cap $device $dummy $model [on_grid [expr {$w / $split}]] [on_grid [expr {$l / $split}]] 1 $nets]
+    return [list cap $device $dummy $model [list w [on_grid [expr {$w / $split}]] l [on_grid [expr {$l / $split}]]] 1 $nets]
   }
   if {$fingers eq ""} {set fingers $split}
   if {$dummy} {set nets [lrepeat 4 [lindex $nets 3]]}
-  return [list mos $device $dummy $model [on_grid [expr {double($w) / $split}]] $l $fingers $nets]
+  return [list mos $device $dummy $model [list w [on_grid [expr {double($w) / $split}]] l $l nf $fingers] $fingers $nets]
 }
 
 # Every finger and unit placed once
 set placed [dict create]
-foreach band $floorplan {
-  foreach group [lrange $band 1 end] {
-    foreach token $group {
-      lassign [item_of $token] kind device dummy model w l fingers
-      if {!$dummy} {dict incr placed $device $fingers}
-    }
+foreach {row kind gap items} $rows {
+  foreach token $items {
+    lassign [item_of $token] kind device dummy model params fingers
+    if {!$dummy} {dict incr placed $device $fingers}
   }
 }
 dict for {device entry} $devices {
@@ -339,67 +416,25 @@ dict for {device entry} $devices {
   lassign [dict get $sizes $key] model w l split
   set want [expr {$model eq "cap_mim_m3_1" ? $split * $split : $split}]
   set have [expr {[dict exists $placed $device] ? [dict get $placed $device] : 0}]
-  if {$have != $want} {error "floorplan: $device has $have of $want fingers or units"}
+  if {$have != $want} {error "rows: $device has $have of $want fingers or units"}
 }
 
-# Rows: {kind items}, each item {name def shapes bbox nets x}
-set rows {}
-foreach band $floorplan {
-  set kind [lindex $band 0]
-  set gap [expr {$kind eq "cap" ? $gap_cap : $gap_mos}]
-  set limit [expr {$kind eq "cap" ? $fill_cap : $fill}]
-  set row {}
-  set x $margin
-  foreach group [lrange $band 1 end] {
-    set made {}
-    set length 0
-    foreach token $group {
-      lassign [item_of $token] kind device dummy model w l fingers nets
-      if {$kind eq "cap"} {
-        set params [list w $w l $l]
-      } else {
-        set params [list w $w l $l nf $fingers]
-      }
-      set item [make_item $model $params]
-      lassign [lindex $item 3] x0 y0 x1 y1
-      lappend made [concat $item [list $nets]]
-      set length [expr {$length + ($x1 - $x0) + ($length > 0 ? $gap : 0)}]
-    }
-    if {[llength $row] && $x - $margin + $gap + $length > $limit} {
-      lappend rows [list $kind $row]
-      set row {}
-      set x $margin
-    } elseif {[llength $row]} {
-      set x [expr {$x + $gap}]
-    }
-    foreach item $made {
-      lassign [lindex $item 3] x0 y0 x1 y1
-      lappend row [concat $item [list $x]]
-      set x [expr {$x + ($x1 - $x0) + $gap}]
-    }
-    set x [expr {$x - $gap}]
-    if {$x - $margin > $limit} {error "floorplan: a group is [expr {$x - $margin}] um long"}
-  }
-  lappend rows [list $kind $row]
-}
-
-# Pins of an item at its place, with the row's base at 0: {net x y layer}.
-# Transistor: metal1 gate bar, metal2 straps on sources (bottom) and drains (top), metal2 risers
-# up from gate, source, drain and the guard ring. Capacitor: metal4 stubs down from both plates.
-set straps {}
-proc item_pins {item} {
-  lassign $item name def found bbox nets x
+# Pins and straps of an item in its own frame (lower left of its cell at 0 0): {net x y layer}.
+# Transistor: metal1 gate bar, metal2 straps on sources (bottom) and drains (top), via1 pins on
+# the gate bar and the guard ring. Capacitor: the two plates' metal4 contacts.
+proc local_pins {found bbox nets} {
   lassign $bbox bx0 by0
-  set dx [expr {$x - $bx0}]
+  set dx [expr {-$bx0}]
   set dy [expr {-$by0}]
-  set result {}
+  set pins {}
+  set straps {}
   if {[dict exists $found mimcap]} {
     lassign $nets top bottom
     lassign [extent [dict get $found mimcapcontact]] cx0 cy0 cx1 cy1
     lassign [extent [dict get $found via3]] vx0 vy0 vx1 vy1
-    lappend result [list $top [expr {($cx0 + $cx1) / 2 + $dx}] [expr {$cy0 + 0.1 + $dy}] metal4]
-    lappend result [list $bottom [expr {($vx0 + $vx1) / 2 + $dx}] [expr {$vy0 + $dy}] metal4]
-    return $result
+    lappend pins [list $top [expr {($cx0 + $cx1) / 2 + $dx}] [expr {$cy0 + 0.1 + $dy}] metal4]
+    lappend pins [list $bottom [expr {($vx0 + $vx1) / 2 + $dx}] [expr {$vy0 + $dy}] metal4]
+    return [list $pins $straps]
   }
   lassign $nets drain gate source body
   set contacts [expr {[dict exists $found ndiffc] ? "ndiffc" : "pdiffc"}]
@@ -409,8 +444,7 @@ proc item_pins {item} {
   foreach strip $strips {lappend xs [expr {([lindex $strip 0] + [lindex $strip 2]) / 2 + $dx}]}
   set ys0 [expr {[lindex $strips 0 1] - 0.06 + $dy}]
   set ys1 [expr {[lindex $strips 0 3] + 0.06 + $dy}]
-  set gates [dict get $found polycont]
-  lassign [extent $gates] gx0 gy0 gx1 gy1
+  lassign [extent [dict get $found polycont]] gx0 gy0 gx1 gy1
   set gy0 [expr {$gy0 - 0.03 + $dy}]
   set gy1 [expr {$gy1 + 0.03 + $dy}]
   set gx1 [expr {$gx1 + 0.06 + $dx}]
@@ -425,9 +459,9 @@ proc item_pins {item} {
       metal1 [expr {$xb - 0.13}] $ry0 [expr {$xb + 0.13}] [expr {$ry0 + 0.36}] \
       metal2 [expr {$xg - 0.13}] $gy0 [expr {$xg + 0.13}] [expr {$gy0 + 0.36}] \
       metal2 [expr {$xb - 0.13}] $ry0 [expr {$xb + 0.13}] [expr {$ry0 + 0.36}]] {
-    lappend ::straps [list $layer $x0 $y0 $x1 $y1]
+    lappend straps [list $layer $x0 $y0 $x1 $y1]
   }
-  lappend result [list $gate $xg [expr {$gy0 + 0.18}] via1] [list $body $xb [expr {$ry0 + 0.18}] via1]
+  lappend pins [list $gate $xg [expr {$gy0 + 0.18}] via1] [list $body $xb [expr {$ry0 + 0.18}] via1]
 
   set sources {}
   set drains {}
@@ -440,195 +474,336 @@ proc item_pins {item} {
       lappend drains $strip_x
       set y0 [expr {$ys1 - 0.36}]
     }
-    lappend ::straps [list metal1 [expr {$strip_x - 0.13}] $y0 [expr {$strip_x + 0.13}] [expr {$y0 + 0.36}]]
-    lappend ::straps [list metal2 [expr {$strip_x - 0.13}] $y0 [expr {$strip_x + 0.13}] [expr {$y0 + 0.36}]]
-    lappend ::straps [list via1 [expr {$strip_x - 0.13}] [expr {$y0 + 0.05}] [expr {$strip_x + 0.13}] [expr {$y0 + 0.31}]]
+    lappend straps [list metal1 [expr {$strip_x - 0.13}] $y0 [expr {$strip_x + 0.13}] [expr {$y0 + 0.36}]]
+    lappend straps [list metal2 [expr {$strip_x - 0.13}] $y0 [expr {$strip_x + 0.13}] [expr {$y0 + 0.36}]]
+    lappend straps [list via1 [expr {$strip_x - 0.13}] [expr {$y0 + 0.05}] [expr {$strip_x + 0.13}] [expr {$y0 + 0.31}]]
     incr index
   }
-  lappend ::straps [list metal2 [expr {[lindex $sources 0] - 0.13}] $ys0 [expr {[lindex $sources end] + 0.13}] [expr {$ys0 + 0.36}]]
-  lappend ::straps [list metal2 [expr {[lindex $drains 0] - 0.13}] [expr {$ys1 - 0.36}] [expr {[lindex $drains end] + 0.13}] $ys1]
-  lappend result [list $source [lindex $sources 0] $ys0 metal2] [list $drain [lindex $drains 0] [expr {$ys1 - 0.36}] metal2]
-  return $result
+  lappend straps [list metal2 [expr {[lindex $sources 0] - 0.13}] $ys0 [expr {[lindex $sources end] + 0.13}] [expr {$ys0 + 0.36}]]
+  lappend straps [list metal2 [expr {[lindex $drains 0] - 0.13}] [expr {$ys1 - 0.36}] [expr {[lindex $drains end] + 0.13}] $ys1]
+  lappend pins [list $source [lindex $sources 0] $ys0 metal2] [list $drain [lindex $drains 0] [expr {$ys1 - 0.36}] metal2]
+  return [list $pins $straps]
 }
 
-# Stack: rows with the channels between them. A transistor row's channel is above it; a capacitor
-# row uses the channel below it, shared with a transistor row beneath.
+# Placement in x. Each item: {name found bbox nets x flip}
+set placement [dict create]
+foreach {row kind gap tokens} $rows {
+  set made {}
+  foreach token $tokens {
+    lassign [item_of $token] kind device dummy model params fingers nets
+    lassign [make_item $model $params] name found bbox
+    lappend made [list $name $found $bbox $nets [expr {[lindex $bbox 2] - [lindex $bbox 0]}] $token]
+  }
+  set n [llength $made]
+  set xs [lrepeat $n 0]
+  set half [expr {$n / 2}]
+  if {$n % 2} {
+    set w [lindex $made $half 4]
+    lset xs $half [expr {$axis - $w / 2}]
+    set edge [expr {$axis - $w / 2 - $gap_mos}]
+    if {$kind eq "cap"} {set edge [expr {$axis - $w / 2 - $gap_cap}]}
+  } else {
+    set edge [expr {$axis - $gap / 2}]
+  }
+  set spacing [expr {$kind eq "cap" ? $gap_cap : $gap_mos}]
+  for {set i [expr {$half - 1}]} {$i >= 0} {incr i -1} {
+    set j [expr {$n - 1 - $i}]
+    set w [lindex $made $i 4]
+    if {abs($w - [lindex $made $j 4]) > 0.001} {error "rows: $row items [lindex $made $i 5] and [lindex $made $j 5] differ in size"}
+    lset xs $i [on_grid [expr {$edge - $w}]]
+    lset xs $j [on_grid [expr {2 * $axis - $edge}]]
+    set edge [expr {$edge - $w - $spacing}]
+  }
+  if {[lindex $xs 0] < $margin} {error "rows: $row is [expr {2 * ($axis - [lindex $xs 0])}] um wide"}
+  set items {}
+  for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $made $i] name found bbox nets w
+    lappend items [list $name $found $bbox $nets [lindex $xs $i] [expr {$i >= $n - $half}]]
+  }
+  dict set placement $row [list $kind $items]
+}
+
+# Pins of a placed item, with the row's base at 0: flipped items mirror their frame
+proc placed_shapes {item} {
+  lassign $item name found bbox nets x flip
+  set w [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+  lassign [local_pins $found $bbox $nets] pins straps
+  set out_pins {}
+  foreach pin $pins {
+    lassign $pin net px py layer
+    lappend out_pins [list $net [expr {$flip ? $x + $w - $px : $x + $px}] $py $layer]
+  }
+  set out_straps {}
+  foreach strap $straps {
+    lassign $strap layer x0 y0 x1 y1
+    if {$flip} {
+      lappend out_straps [list $layer [expr {$x + $w - $x1}] $y0 [expr {$x + $w - $x0}] $y1]
+    } else {
+      lappend out_straps [list $layer [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1]
+    }
+  }
+  return [list $out_pins $out_straps]
+}
+
+# Stack: rows with their channels. A transistor row's channel is above it; a capacitor row uses
+# the channel below it, shared with a transistor row beneath.
 set stack {}
 set previous ""
-foreach row $rows {
-  lassign $row kind items
-  if {$kind eq "cap" && $previous ne "mos"} {lappend stack [list channel]}
-  lappend stack [list $kind $items]
-  if {$kind eq "mos"} {lappend stack [list channel]}
+set previous_row ""
+foreach {row kind gap tokens} $rows {
+  if {$kind eq "cap" && $previous eq "mos" && $row in $own_channel} {set previous ""}
+  if {$kind eq "cap" && $previous ne "mos"} {lappend stack [list channel $row]}
+  lappend stack [list $kind $row [expr {$kind eq "cap" && $previous eq "mos" ? $previous_row : $row}]]
+  if {$kind eq "mos"} {lappend stack [list channel $row]}
   set previous $kind
+  set previous_row $row
 }
 
-# Pins by channel: {net x y layer} with y from the row's base; blocks for trunks by stack index
+# Pins by channel
 set channel_pins [dict create]
-set blocked [dict create]
-set row_pins [dict create]
+set channel_index [dict create]
+set row_shapes [dict create]
+set cap_blocks [dict create]
 for {set i 0} {$i < [llength $stack]} {incr i} {
-  lassign [lindex $stack $i] kind items
-  if {$kind eq "channel"} continue
-  set straps {}
+  lassign [lindex $stack $i] kind row served
+  if {$kind eq "channel"} {
+    dict set channel_index $row $i
+    continue
+  }
+  lassign [dict get $placement $row] kind items
   set all {}
-  foreach item $items {lappend all {*}[item_pins $item]}
-  dict set row_pins $i [list $all $straps]
-  set c [expr {$kind eq "mos" ? $i + 1 : $i - 1}]
-  dict lappend channel_pins $c {*}$all
-  if {$kind eq "cap"} {
-    foreach item $items {
-      lassign $item name def found bbox nets x
-      lassign [extent [concat [dict get $found metal4]]] mx0 my0 mx1 my1
-      set dx [expr {$x - [lindex $bbox 0]}]
-      dict lappend blocked $i [list [expr {$mx0 + $dx - 0.4 - $trunk / 2}] [expr {$mx1 + $dx + 0.4 + $trunk / 2}]]
+  set straps {}
+  foreach item $items {
+    lassign [placed_shapes $item] pins item_straps
+    lappend all {*}$pins
+    lappend straps {*}$item_straps
+    if {$kind eq "cap"} {
+      lassign $item name found bbox nets x flip
+      lassign [extent [dict get $found metal4]] mx0 my0 mx1 my1
+      set w [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+      set a [expr {$mx0 - [lindex $bbox 0]}]
+      set b [expr {$mx1 - [lindex $bbox 0]}]
+      if {$flip} {lassign [list [expr {$w - $b}] [expr {$w - $a}]] a b}
+      dict lappend cap_blocks $row [list [expr {$x + $a}] [expr {$x + $b}]]
     }
+  }
+  if {$kind eq "cap"} {
     foreach pin $all {
       set px [lindex $pin 1]
-      dict lappend blocked $c [list [expr {$px - 0.3 - $trunk}] [expr {$px + 0.3 + $trunk}]]
+      dict lappend cap_blocks channel:$served [list [expr {$px - $trunk / 2}] [expr {$px + $trunk / 2}] [lindex $pin 0]]
     }
+  }
+  dict set row_shapes $i [list $all $straps $served]
+  dict lappend channel_pins $served {*}$all
+}
+
+# Slots of each channel's nets
+set slot_of [dict create]
+set extra [dict create]
+dict for {c slots} $channels {
+  if {![dict exists $channel_index $c]} {error "channels: no channel $c"}
+  set s 0
+  foreach group $slots {
+    foreach net $group {
+      if {[string index $net end] eq "+"} {
+        dict lappend extra $c [list [string range $net 0 end-1] $s]
+      } else {
+        if {[dict exists $slot_of $c $net]} {error "channels: $net twice in $c"}
+        dict set slot_of $c $net $s
+      }
+    }
+    incr s
+  }
+}
+dict for {c pins} $channel_pins {
+  foreach pin $pins {
+    set net [lindex $pin 0]
+    if {![dict exists $slot_of $c $net]} {error "channels: $c has no track for $net"}
   }
 }
 
-# Trunks: one slot per net across its channels, nearest the mean of its pins
+# Trunk x positions, and the channels each net spans
 set span [dict create]
-set sum [dict create]
-dict for {c list} $channel_pins {
-  foreach pin $list {
-    lassign $pin net px
-    if {![dict exists $span $net]} {dict set span $net [list $c $c]}
+dict for {c entries} $slot_of {
+  set i [dict get $channel_index $c]
+  dict for {net s} $entries {
+    if {![dict exists $span $net]} {dict set span $net [list $i $i]}
     lassign [dict get $span $net] lo hi
-    dict set span $net [list [expr {min($lo, $c)}] [expr {max($hi, $c)}]]
-    dict lappend sum $net $px
+    dict set span $net [list [expr {min($lo, $i)}] [expr {max($hi, $i)}]]
   }
 }
-set trunks [dict create]
-set slots {}
-for {set x [expr {$margin + $trunk / 2}]} {$x <= $width - $margin - $trunk / 2} {set x [expr {$x + 0.05}]} {
-  lappend slots [on_grid $x]
-}
-set taken {}
-set order {}
-dict for {net range} $span {lappend order [list $net {*}$range]}
-foreach entry [lsort -integer -decreasing -index 2 [lsort -index 0 $order]] {
-  set net [lindex $entry 0]
-  lassign [dict get $span $net] lo hi
-  if {$lo == $hi} continue
-  set xs [dict get $sum $net]
-  set want [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-  set best ""
-  foreach slot $slots {
-    set free 1
-    for {set i $lo} {$i <= $hi && $free} {incr i} {
-      if {[dict exists $blocked $i]} {
-        foreach range [dict get $blocked $i] {
-          if {$slot > [lindex $range 0] && $slot < [lindex $range 1]} {set free 0; break}
-        }
-      }
-    }
-    foreach other $taken {
-      lassign $other ox olo ohi onet
-      set apart [expr {[clash $net $onet] ? $shield : $trunk_pitch - 0.01}]
-      if {abs($ox - $slot) < $apart && $olo <= $hi && $ohi >= $lo} {set free 0; break}
-    }
-    if {$free && ($best eq "" || abs($slot - $want) < abs($best - $want))} {set best $slot}
+proc column {k} {expr {$::margin + $::trunk / 2 + $k * $::trunk_pitch}}
+set trunk_x [dict create]
+set trunk_span [dict create]
+proc add_trunk {net x from to} {
+  dict lappend ::trunk_x $net $x
+  if {$from ne ""} {
+    dict set ::trunk_span "$net $x" [list [dict get $::channel_index $from] [dict get $::channel_index $to]]
   }
-  if {$best eq ""} {error "routing: no trunk slot for $net"}
-  dict set trunks $net $best
-  lappend taken [list $best $lo $hi $net]
+}
+dict for {net specs} $trunks {
+  if {[llength [lindex $specs 0]] == 1} {set specs [list $specs]}
+  foreach spec $specs {
+    lassign $spec how k from to
+    if {$how ne "axis"} {
+      set x [column $k]
+      set mirrored [expr {$width - $x}]
+    }
+    switch $how {
+      both {add_trunk $net $x $from $to; add_trunk $net $mirrored $from $to}
+      pair {add_trunk $net $x $from $to; add_trunk [other $net] $mirrored $from $to}
+      left {add_trunk $net $x $from $to}
+      right {add_trunk $net $mirrored $from $to}
+      axis {add_trunk $net $axis $from $to}
+    }
+  }
+}
+proc trunk_range {net x} {
+  if {[dict exists $::trunk_span "$net $x"]} {return [dict get $::trunk_span "$net $x"]}
+  return [dict get $::span $net]
+}
+proc reaches {net x i} {
+  lassign [trunk_range $net $x] lo hi
+  expr {$i >= $lo && $i <= $hi}
+}
+dict for {net range} $span {
+  lassign $range lo hi
+  if {$lo != $hi && ![dict exists $trunk_x $net]} {error "trunks: $net spans channels $lo to $hi without a trunk"}
+  if {$lo == $hi && [dict exists $trunk_x $net]} {dict unset trunk_x $net}
 }
 
-# Tracks: left edge first, per channel
+# Track extents: a net's pins in the channel and its trunks
 set tracks [dict create]
-set heights [dict create]
-dict for {c list} $channel_pins {
+dict for {c entries} $slot_of {
+  set i [dict get $channel_index $c]
   set ranges [dict create]
-  foreach pin $list {
+  foreach pin [expr {[dict exists $channel_pins $c] ? [dict get $channel_pins $c] : {}}] {
     lassign $pin net px
-    if {![dict exists $ranges $net]} {dict set ranges $net [list $px $px]}
-    lassign [dict get $ranges $net] a b
-    dict set ranges $net [list [expr {min($a, $px)}] [expr {max($b, $px)}]]
+    dict lappend ranges $net $px
   }
-  dict for {net trunk_x} $trunks {
-    if {[dict exists $ranges $net]} {
-      lassign [dict get $ranges $net] a b
-      dict set ranges $net [list [expr {min($a, $trunk_x)}] [expr {max($b, $trunk_x)}]]
-    }
-  }
-  set order {}
-  dict for {net range} $ranges {
-    lassign $range a b
-    if {$b - $a < 1.0} {set b [expr {$a + 1.0}]}
-    lappend order [list $net [expr {$a - 0.2}] [expr {$b + 0.2}]]
-  }
-  # The RX and dummy lines float between phi1 and phi2, so a clock edge coupled into one of them
-  # is integrated. They take the lowest slot, each with its own group's risers only. The floating
-  # gates come next, so that their risers stay short beside the other terminal of their own
-  # switch: a switch from an output onto a gate would otherwise couple the two along its risers.
-  set sorted [lsort -real -index 1 $order]
-  set first [lsearch -all -inline -regexp $sorted {^(rx|rxd) }]
-  set second [lsearch -all -inline -regexp $sorted "^([join $::floating |]) "]
-  set sorted [concat $first $second [lsearch -all -inline -not -regexp $sorted "^([join [concat rx rxd $::floating] |]) "]]
-  set used {}
-  foreach entry $sorted {
-    lassign $entry net a b
-    for {set slot 0} {1} {incr slot} {
-      set fits 1
-      foreach near [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] {
-        if {$near < 0 || $near >= [llength $used]} continue
-        foreach other [lindex $used $near] {
-          lassign $other onet oa ob
-          if {$near == $slot && $ob + 0.3 > $a} {set fits 0}
-          if {$near != $slot && $ob > $a && $oa < $b && [clash $net $onet]} {set fits 0}
-        }
+  set shared [dict create]
+  dict for {net s} $entries {dict incr shared $s}
+  dict for {net s} $entries {
+    set xs [expr {[dict exists $ranges $net] ? [dict get $ranges $net] : {}}]
+    if {[dict exists $trunk_x $net]} {
+      foreach x [dict get $trunk_x $net] {
+        if {[dict get $shared $s] > 1 && [llength $xs] && ([lindex $xs 0] - $axis) * ($x - $axis) < 0} continue
+        if {![reaches $net $x $i]} continue
+        lappend xs $x
       }
-      if {$fits} break
     }
-    while {[llength $used] <= $slot} {lappend used {}}
-    lset used $slot [concat [lindex $used $slot] [list [list $net $a $b]]]
-    dict set tracks $c $net [list $slot $a $b]
+    if {![llength $xs]} {error "channels: $net in $c has neither pins nor trunk"}
+    set a [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set b [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$b - $a < 1.4} {set b [expr {$a + 1.4}]}
+    dict lappend tracks $c [list $net $s $a $b 1]
   }
-  dict set heights $c [llength $used]
+  if {[dict exists $extra $c]} {
+    foreach entry [dict get $extra $c] {
+      lassign $entry net s
+      set xs {}
+      foreach x [dict get $trunk_x $net] {if {[reaches $net $x $i]} {lappend xs $x}}
+      dict lappend tracks $c [list $net $s [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0]
+    }
+  }
+}
+
+# Checks: tracks of one slot apart, clashing nets not in neighbouring slots where they overlap
+dict for {c list} $tracks {
+  foreach one $list {
+    lassign $one net s a b
+    foreach two $list {
+      lassign $two onet os oa ob
+      if {$one eq $two || $ob <= $a || $oa >= $b} {
+        if {$one ne $two && $os == $s && ($ob > $a - 0.3 && $oa < $b + 0.3)} {error "channels: $net and $onet meet in $c"}
+        continue
+      }
+      if {$os == $s} {error "channels: $net and $onet overlap in $c"}
+      if {abs($os - $s) == 1 && [clash $net $onet]} {error "channels: $net beside $onet in $c"}
+    }
+  }
 }
 
 # Heights of the stack
 set y $margin
 set base {}
 for {set i 0} {$i < [llength $stack]} {incr i} {
-  lassign [lindex $stack $i] kind items
+  lassign [lindex $stack $i] kind row
   if {$kind eq "channel"} {
     set below [expr {$i > 0 ? [lindex $stack $i-1 0] : ""}]
     set above [expr {$i + 1 < [llength $stack] ? [lindex $stack $i+1 0] : ""}]
     set y [expr {$y + ($below eq "cap" ? $cap_clear : $margin)}]
     lappend base $y
-    set n [expr {[dict exists $heights $i] ? [dict get $heights $i] : 0}]
-    set y [expr {$y + max(1, $n) * $track_pitch - ($track_pitch - $track) + ($above eq "cap" ? $cap_clear : $margin)}]
+    set n 1
+    if {[dict exists $channels $row]} {set n [llength [dict get $channels $row]]}
+    set y [expr {$y + $n * $track_pitch - ($track_pitch - $track) + ($above eq "cap" ? $cap_clear : $margin)}]
   } else {
     lappend base $y
     set height 0
-    foreach item $items {
-      lassign [lindex $item 3] x0 y0 x1 y1
+    foreach item [lindex [dict get $placement $row] 1] {
+      lassign [lindex $item 2] x0 y0 x1 y1
       set height [expr {max($height, $y1 - $y0)}]
     }
     set y [expr {$y + $height + $margin}]
   }
 }
-proc track_y {c net} {
-  lassign [dict get $::tracks $c $net] slot
-  return [expr {[lindex $::base $c] + $slot * $::track_pitch}]
+proc track_y {c s} {
+  return [expr {[lindex $::base [dict get $::channel_index $c]] + $s * $::track_pitch}]
+}
+proc net_y {c net} {track_y $c [dict get $::slot_of $c $net]}
+
+# Trunk checks: capacitor rows and their channels block, trunks keep a pitch, clashing nets more
+set trunk_list {}
+dict for {net xs} $trunk_x {
+  foreach x $xs {
+    lassign [trunk_range $net $x] lo hi
+    set c_lo [lindex $stack $lo 1]
+    set c_hi [lindex $stack $hi 1]
+    set y0 [net_y $c_lo $net]
+    set y1 [expr {[net_y $c_hi $net] + $track}]
+    foreach entry [dict get $tracks $c_hi] {
+      lassign $entry other s
+      if {$other eq $net} {set y1 [expr {max($y1, [track_y $c_hi $s] + $track)}]}
+    }
+    lappend trunk_list [list $net $x $y0 $y1 $lo $hi]
+  }
+}
+foreach one $trunk_list {
+  lassign $one net x y0 y1 lo hi
+  for {set i $lo} {$i <= $hi} {incr i} {
+    lassign [lindex $stack $i] kind row served
+    set key [expr {$kind eq "channel" ? "channel:$row" : $row}]
+    if {$kind ne "mos" && [dict exists $cap_blocks $key]} {
+      foreach range [dict get $cap_blocks $key] {
+        if {$kind eq "channel" && $y1 <= [net_y $row [lindex $range 2]]} continue
+        if {$x + $trunk / 2 + 0.3 > [lindex $range 0] && $x - $trunk / 2 - 0.3 < [lindex $range 1]} {
+          error "trunks: $net at [format %.2f $x] meets a capacitor in $row"
+        }
+      }
+    }
+  }
+  foreach two $trunk_list {
+    lassign $two onet ox oy0 oy1
+    if {$one eq $two || $oy1 <= $y0 || $oy0 >= $y1} continue
+    if {$net eq $onet && $x == $ox} continue
+    set need [expr {[clash $net $onet] ? $shield : $trunk_pitch - 0.01}]
+    if {abs($x - $ox) < $need} {error "trunks: $net at [format %.2f $x] beside $onet at [format %.2f $ox]"}
+  }
 }
 
 # Draw: devices, straps, pins, tracks, trunks
 for {set i 0} {$i < [llength $stack]} {incr i} {
-  lassign [lindex $stack $i] kind items
+  lassign [lindex $stack $i] kind row
   if {$kind eq "channel"} continue
   set y0 [lindex $base $i]
-  foreach item $items {
-    lassign $item name def found bbox nets x
+  foreach item [lindex [dict get $placement $row] 1] {
+    lassign $item name found bbox nets x flip
+    select cell $name
+    if {$flip} {sideways}
     select cell $name
     move to [in_um $x] [in_um $y0]
   }
-  lassign [dict get $row_pins $i] all straps
+  lassign [dict get $row_shapes $i] all straps served
   foreach strap $straps {
     lassign $strap layer a b c d
     if {$layer eq "via1"} {
@@ -637,10 +812,9 @@ for {set i 0} {$i < [llength $stack]} {incr i} {
       draw $layer $a [expr {$b + $y0}] $c [expr {$d + $y0}]
     }
   }
-  set c [expr {$kind eq "mos" ? $i + 1 : $i - 1}]
   foreach pin $all {
     lassign $pin net px py layer
-    set ty [track_y $c $net]
+    set ty [net_y $served $net]
     if {$kind eq "mos"} {
       if {$layer eq "via1"} {add_via via1 $px [expr {$py + $y0}]}
       draw metal2 [expr {$px - 0.13}] [expr {$py + $y0}] [expr {$px + 0.13}] [expr {$ty + $track}]
@@ -652,28 +826,35 @@ for {set i 0} {$i < [llength $stack]} {incr i} {
     }
   }
 }
-dict for {c entries} $tracks {
-  dict for {net entry} $entries {
-    lassign $entry slot a b
-    set ty [track_y $c $net]
+dict for {c list} $tracks {
+  foreach entry $list {
+    lassign $entry net s a b
+    set ty [track_y $c $s]
     draw metal3 $a $ty $b [expr {$ty + $track}]
-    if {[dict exists $trunks $net]} {add_via via3 [dict get $trunks $net] [expr {$ty + $track / 2}]}
+    if {[dict exists $trunk_x $net]} {
+      foreach x [dict get $trunk_x $net] {
+        if {$x > $a && $x < $b && [reaches $net $x [dict get $channel_index $c]]} {add_via via3 $x [expr {$ty + $track / 2}]}
+      }
+    }
   }
 }
-dict for {net x} $trunks {
-  lassign [dict get $span $net] lo hi
-  draw metal4 [expr {$x - $trunk / 2}] [track_y $lo $net] [expr {$x + $trunk / 2}] [expr {[track_y $hi $net] + $track}]
+foreach entry $trunk_list {
+  lassign $entry net x y0 y1
+  draw metal4 [expr {$x - $trunk / 2}] $y0 [expr {$x + $trunk / 2}] $y1
 }
 foreach entry $vias {
   lassign $entry type x0 y0 x1 y1
   draw $type $x0 $y0 $x1 $y1
 }
 
-# Ports, labelled on their first track
+# Ports, labelled on their lowest track
 foreach port {rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss} {
-  set c [lindex [dict get $span $port] 0]
-  lassign [dict get $tracks $c $port] slot a b
-  set ty [track_y $c $port]
+  set c [lindex $stack [lindex [dict get $span $port] 0] 1]
+  foreach entry [dict get $tracks $c] {
+    lassign $entry net s a b
+    if {$net eq $port} break
+  }
+  set ty [track_y $c $s]
   box values [in_um $a] [in_um $ty] [in_um [expr {$a + 0.6}]] [in_um [expr {$ty + $track}]]
   label $port c metal3
 }

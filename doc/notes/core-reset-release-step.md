@@ -72,8 +72,64 @@ split would cost two ports on `rdo_integrator` (a late rst and rstb for the hold
 outputs and four inverters on `rdo_phasegen`, and the edit of every bench that instantiates the
 core, so the core keeps one reset clock.
 
+## What couples the release into the reads
+
+The schematic core has no share in a or b with equal lines, and the drawn core's share comes from
+its outputs. The figures below are from scratch copies of the core bench's deck (`signoff sim
+signoff/integrator.toml core --corner tt`, with and without `--schematic`) at zero difference, both
+lines at 121 fF, eight clocks. The extracted rows drop groups of the extraction's coupling
+capacitors. The fit takes the output at the end of each clock's phi1, and the summing nodes are
+read 5 ns before the end of phi2.
+
+| Core | Step, 230 ns after release | a | b (a clock) | Summing nodes apart | Their mean against VCM |
+|---|---|---|---|---|---|
+| Schematic | 0.00 mV | 0.00 mV | 0.000 mV | 0.00 mV | +0.02 mV |
+| Extracted | -3.26 mV | -3.85 mV | -1.20 mV | +0.92 mV | -0.10 mV |
+| Extracted, every coupling capacitor removed | 0.00 mV | 0.00 mV | 0.000 mV | 0.00 mV | +0.02 mV |
+| Extracted, couplings of gp and gn removed | -2.37 mV | -2.78 mV | -1.04 mV | +0.76 mV | -0.09 mV |
+| Extracted, rst and rstb onto gates and summing nodes removed | -3.30 mV | -3.91 mV | -1.15 mV | +0.87 mV | -0.09 mV |
+| Extracted, couplings of icm, ms and mr removed | -3.21 mV | -3.71 mV | -1.19 mV | +0.92 mV | +0.18 mV |
+| Extracted, couplings of outp and outn removed | -0.26 mV | -0.22 mV | -0.62 mV | +0.10 mV | -0.19 mV |
+| Extracted, cmfb and c1, c1b, c2, c2b onto outp and outn removed (10 capacitors) | +0.46 mV | +0.23 mV | -0.36 mV | -0.18 mV | -0.22 mV |
+| Extracted, CMFB clocks a quarter period later | +0.71 mV | +0.99 mV | -0.51 mV | +0.08 mV | -0.10 mV |
+
+rst falls on the clock's falling edge, which is also where the CMFB's c2 opens and c1 closes. On
+the drawn core cmfb reaches outn through 15.8 fF of wiring and outp through 5.4 fF (beside the two
+sense capacitors of about 25 fF), and c2b reaches outp through 2.5 fF and outn through 0.44 fF.
+The outputs therefore take a differential kick while the auto-zero switches turn off, and the
+gates keep part of it on Caz. Because the OTA then holds its gates at its offset, the stored
+difference appears between the summing nodes (0.9 mV), every phi2 each line carries its
+capacitance times its own node's error, which is most of b, and the redistribution at the release
+is most of a. This is likely also why the release orders above did not help, since each of them
+still opened its switches within a few ns of the CMFB's edge (c2 opens 4 ns before rst falls and
+c1 closes 1 ns after it at tt).
+
+On the schematic the same sensitivities read as follows (tt, one capacitor added):
+
+| Added coupling | a | b (a clock) | Summing nodes apart | Their mean |
+|---|---|---|---|---|
+| 0.1 fF of rst onto gp alone | -3.28 mV | -0.57 mV | +0.59 mV | 0 |
+| 0.1 fF of rst onto sump alone | -1.34 mV | 0 | 0 | 0 |
+| 0.1 fF of rst onto ms | 0 | 0 | 0 | +0.90 mV |
+| RX line at 237 fF against 121 fF, no added coupling | +0.01 mV | -0.075 mV | 0 | +0.02 mV |
+
+The switches' own charge injection, the input loop's offset and the line switches are common mode
+on the schematic, so they leave a and b at zero with equal lines. With the RX line 116 fF heavier,
+as on the 58 fF baseline, the mean of +0.02 mV and the line switches' unequal charge split give
+b = -0.075 mV a clock in this deck. The channel reads the same way: `signoff sim
+signoff/readout.toml classify --corner tt --schematic --at nint_value=1,2,4,8 --at base_ff=0,58
+--at delta_ff=0` gives offsets below 1e-8 mV on the 0 fF baseline, and on the 58 fF baseline
+-0.040, -0.078, -0.146 and -0.310 mV at N = 1, 2, 4 and 8, that is a = +0.001 mV and b = -0.039 mV
+a clock (-0.003 fF at every N), against -8.02 mV and -1.70 mV on the drawn core. No schematic
+change of the core removes a measurable part of a or b. The symmetric redraw must balance cmfb and
+the four CMFB clocks on the two outputs; failing that, the phase generator could release reset a
+quarter clock away from the CMFB's edges, which the last extracted row models.
+
 ## Status
 
-The fixed part is the drawn core's, through its unequal couplings of the reset, phase and
-decision clocks; the symmetric redraw is meant to remove it, and `classify_nint_short` stays in
-`signoff/pending` until it does.
+The fixed part came from the drawn core's unequal couplings of the reset, phase and decision
+clocks. On the symmetric redraw (`layout-symmetric-core.md`) the offset of one read at zero
+difference is +0.45 mV at N = 1, 2 and 8 at tt (0.005 fF at N = 8), and `classify_nint_short`
+is met with 0.72 fF of margin at tt and 0.49 fF at ss, nint = 1 (`signoff sim
+signoff/readout.toml classify --at nint_value=1,2 --at base_ff=0 --at delta_ff=-2,2`, extracted
+core).
