@@ -218,6 +218,12 @@ set rows {
   cc2   cap 1.65 {cmfb_CCN cmfb_CCP}
 }
 
+# Rows whose middle item is drawn flipped. The loop's kick switch has kx on one side and icm on
+# the other, and flipping it in the nfet row puts each side beside ms in one row and beside mr in
+# the other. Unflipped, ms saw 0.016 fF more of rst than mr, which cost 0.6% of the parasitic row
+# at ff.
+set flip_middle {lswn}
+
 # Capacitor rows that keep a channel of their own above a transistor row. CR's plates would
 # otherwise cross the loop's switch channel, where ms and mr share a track as mirror images.
 set own_channel {cr}
@@ -234,6 +240,9 @@ set own_channel {cr}
 # Clocks take the outer tracks of the CMFB channels, away from cmfb and vbref, and vcm the
 # lowest: with a clock beside them, 1.4 to 1.9 fF more of c1b than c1 on vbref and of c2b than
 # c2 on cmfb moved the outputs' common mode and cost about 0.7% of the parasitic row at ss.
+# The pfet loop switches' channel ends in a vdd track under CR's channel. Without it ms, on the
+# lowest track there, saw 1.4 fF of kx and 0.2 fF of icm more than mr did, which held the
+# summing nodes' mean off VCM and cost about 0.5% of the parasitic row at ff.
 set channels {
   cf    {{icm} {sump sumn}}
   ccx   {{kx} {x2}}
@@ -242,7 +251,7 @@ set channels {
   lbias {{ibi} {vdd} {icm_tail}}
   lpair {{icm} {x2} {x1} {vss} {ms mr} {icm_tail}}
   lswn  {{ms mr} {vcm} {vss} {rst} {icm} {kx}}
-  lswp  {{ms mr} {vcm} {vdd} {rstb} {icm} {kx}}
+  lswp  {{ms mr} {vcm} {vdd} {rstb} {icm} {kx} {vdd+}}
   cr    {{ms} {mr} {vcm}}
   cs    {{mr} {ms} {sump sumn}}
   cint1 {{vss+} {outn} {sump} {sumn} {outp} {vss+}}
@@ -518,7 +527,8 @@ foreach {row kind gap tokens} $rows {
   set items {}
   for {set i 0} {$i < $n} {incr i} {
     lassign [lindex $made $i] name found bbox nets w
-    lappend items [list $name $found $bbox $nets [lindex $xs $i] [expr {$i >= $n - $half}]]
+    set flip [expr {$i >= $n - $half || ($n % 2 && $i == $half && $row in $flip_middle)}]
+    lappend items [list $name $found $bbox $nets [lindex $xs $i] $flip]
   }
   dict set placement $row [list $kind $items]
 }

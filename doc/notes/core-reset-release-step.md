@@ -132,4 +132,6 @@ clocks. On the symmetric redraw (`layout-symmetric-core.md`) the offset of one r
 difference is +0.45 mV at N = 1, 2 and 8 at tt (0.005 fF at N = 8), and `classify_nint_short`
 is met with 0.72 fF of margin at tt and 0.49 fF at ss, nint = 1 (`signoff sim
 signoff/readout.toml classify --at nint_value=1,2 --at base_ff=0 --at delta_ff=-2,2`, extracted
-core).
+core). The drawing with the loop's kick switch flipped in the nfet row
+(attempt 11 in `layout-symmetric-core.md`) reads the same: +0.45 mV (0.005 fF) at N = 8 and tt,
+and 0.72 fF and 0.49 fF of margin at nint = 1.

@@ -31,5 +31,9 @@ read as follows (`signoff sim signoff/crossing.toml parasitic --samples 0`, extr
 
 | Crossing | parasitic | parasitic_58 |
 |---|---|---|
-| ff, 1.98 V, 85 C, res and cap high | 3.73% | 4.04% |
-| ss, 1.62 V, 85 C, res and cap high | 3.02% | 3.43% |
+| ff, 1.98 V, 85 C, res and cap high | 2.90% | 3.22% |
+| ss, 1.62 V, 85 C, res and cap high | 2.19% | 2.60% |
+
+These are from the drawing with the loop's kick switch flipped in the nfet row and a vdd track
+above the pfet loop switches (attempt 11 in `layout-symmetric-core.md`). Before those two
+changes the redrawn core read 3.73% and 4.04% at ff and 3.02% and 3.43% at ss.

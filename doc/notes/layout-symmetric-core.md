@@ -3,7 +3,7 @@
 ## Design
 
 `layout/rdo_integrator.tcl` draws the core as two mirror halves about a vertical axis at
-x = 24.75 um. The core is 48.5 x 343.9 um. Every row is a list of items from left to right, and
+x = 24.75 um. The core is 48.5 x 344.6 um. Every row is a list of items from left to right, and
 item i and item n - 1 - i are the same generated device, the right one flipped, so every pin and
 every route of the left half has its mirror image on the right.
 
@@ -114,6 +114,43 @@ Two clock couplings in the CMFB moved the outputs' common mode in the same way: 
 (3.4 fF against 1.4 fF of c1) and c2b beside cmfb (2.5 fF against 1.1 fF of c2). With the
 clocks on the outer tracks of their channels the row at ss improved by about 0.7%.
 
+## The loop's kick switch and the fast corner
+
+With the reset and CMFB clocks balanced, the row at ff still read 4.0%, and the pair's reversed
+sign read 0.27%, so most of it was a constant error of the summing nodes' mean. A probe copy of
+signoff's ff deck (extracted core, Cp = 121 fF) showed the mean 0.56 mV above VCM 230 ns after
+rst falls and 0.85 mV at the end of the eighth phi2, against 0.19 and 0.35 mV at tt. The loop
+returns ms - mr to its value in reset (-0.54 mV at ff, which is the loop amplifier's own offset,
+stored), so the mean is set by the charge that the release and the read leave on ms against mr.
+Single couplings changed in the same deck, ff, 0 fF baseline:
+
+| Change to the extraction | Mean after release | parasitic |
+|---|---|---|
+| None | 0.564 mV | 4.02% |
+| rst on ms (0.777 fF) set to that on mr (0.756 fF) | 0.350 mV | 3.26% |
+| icm on ms (1.87 fF) set to that on mr (1.67 fF) | 0.567 mV | 3.64% |
+| Both | 0.352 mV | 2.87% |
+| kx on ms (1.91 fF) set to that on mr (0.51 fF) | 0.564 mV | 4.01% |
+| ms to mr (9.1 fF) removed | 0.552 mV | 3.97% |
+
+The kick switch sits on the axis as one device, with kx on its source side and icm on its
+drain side, and it was drawn the same way round in both switch rows. ms, on the lowest track
+of CR's channel, also ran right above the kx and icm tracks that end the pfet switches' channel.
+Two changes took these differences out:
+
+- The pfet switches' channel ends in an extra vdd track (attempt 10). ms and mr then see kx at
+  0.53/0.50 fF and icm at 1.65/1.67 fF.
+- The kick switch is drawn flipped in the nfet row (attempt 11), so each of its sides is beside
+  ms in one row and beside mr in the other. rst on ms and mr went from 0.788/0.772 fF to
+  equal within the listing's last digits.
+
+A difference of 0.016 fF of rst is 1/10000 of the loop's stored-node capacitance, but rst swings
+the full supply at the instant both nodes are let go, and the loop turns the resulting step of
+ms against mr into about 10 mV per fF of summing-node mean at ff. Removing every other coupling of
+ms and mr (all but those to the summing nodes and VCM) in attempt 10's extraction took the row
+at ff only from 3.50% to 2.75%, so the rest of the ff figure lies elsewhere. The schematic core
+reads 1.57% at ff in the same deck.
+
 ## Attempts
 
 Figures are `change_pct` of the parasitic bench with the extracted core and the other blocks
@@ -133,9 +170,17 @@ reproduces signoff's figure exactly.
 | 7 | c1 and c1b off vbref (kept) | 2.48 / 2.91 / 4.02 | 2.68 / 3.47 / 4.15 | 3.73 / 4.04 | 3.02 / 3.43 |
 | 8 | icm trunk between rst and rstb | ss 2.96 by hand | ss 3.53 by hand | - | - |
 | 9 | Loop's kick switch moved out of the switch rows | ff 9.05 by hand | ss 5.16 by hand | - | - |
+| 10 | vdd track on top of the pfet loop switches' channel | 2.05 / 2.58 / 3.50 | 2.26 / 3.17 / 3.64 | - | - |
+| 11 | As 10, kick switch flipped in the nfet row (kept) | 1.47 / 2.06 / 2.85 | 1.69 / 2.64 / 2.99 | 2.90 / 3.22 | 2.19 / 2.60 |
 
 Attempts 8 and 9 were not kept. Attempt 9 removed the kick switch's 1.4 fF difference of kx on ms
 and mr, but left icm 1.7 fF nearer ms than mr, which is worse. Between attempts 2 and 7 the row
 improved at ss and got worse at ff, where the read with the pair's sign reversed
-(`parasitic_negative`, 0.27%) shows that most of the 4% is a constant error of the summing
-nodes' mean rather than a loss of gain. Its source at ff was not traced.
+(`parasitic_negative`, 0.27%) showed that most of the 4% was a constant error of the summing
+nodes' mean rather than a loss of gain. Its source was the kick switch, as described above.
+
+Attempts 10 and 11 are `signoff sim signoff/readout.toml parasitic --corner tt,ss,ff --samples 0`
+and `signoff sim signoff/crossing.toml parasitic --samples 0`, extracted core. With the pair's
+sign reversed attempt 11 reads 1.49%, 2.54% and 0.09% at tt, ss and ff (attempt 7: 1.10%, 2.15%
+and 0.27%), and the gain 96.1%, 94.0% and 97.2%. The ff crossing on the 58 fF baseline (3.22%) is
+the one figure above 3%.
