@@ -56,9 +56,10 @@ vpt ptest 0 {test}
 vpi pinj 0 {inj}
 vpc pcint 0 {cint_ff}
 
-* Long enough for both reads at any nint (0 reads as 16)
+* Long enough for both reads at any nint (0 reads as 16). 10 ns steps: against 5 ns the reads
+* move by 0.05 mV (under 0.001 fF) and the codes and done time not at all, in a sixth less time
 .param n_int={nint_value + 16 * (nint_value < 0.5)}
-.tran 1n {5.5u + (n_int + 2) * 1u} 0 5n
+.tran 1n {5.5u + (n_int + 2) * 1u} 0 10n
 
 .include $ROOT/benches/classify_measure.inc
 .end
