@@ -18,7 +18,7 @@ The ladder gives `thp - thn` for each of the 16 taps, ideally `2 N VDD / 300`, a
 
 The untrimmed offset is not predicted. The zero-difference read on transistors measures it, and the model adds it as `N VDD offset_ff / Cint`, the referral of the offset rows. It keeps its sign in both reads, so it can turn a class into equal but never into the opposite one (`tests/test_model_equations.py` sweeps it from -3 to +3 fF).
 
-The offset does not grow in proportion to N. The zero-difference read also prints its output at the same point of each earlier clock (`read_0_mv` to `read_8_mv`) and at the decision clock's edge (`decide_mv`). A line `a + b N` fitted to the outputs after 1 to 8 clocks gives a step `a`, which the reset's release and the last clock leave once, and a slope `b` for each clock, and the kick of the decision clock's edge (about -2.4 mV on the present core) is added to the step: the comparators see it, because at ss a 2 fF pair at N = 1 reads equal on transistors with 1.2 mV to spare before the edge. The output before the first clock is left out, because the first phi2 moves it by a fixed amount that belongs to the step. For a read of N clocks the model then takes `offset_ff = (a + b N) Cint / (N VDD)`. On the present core the step is about half of the offset at N = 8, so referred to the input the offset at N = 1 is about four times that at N = 8 (`doc/notes/core-reset-release-step.md`).
+The offset does not grow in proportion to N. The zero-difference read also prints its output at the same point of each earlier clock (`read_0_mv` to `read_8_mv`) and at the decision clock's edge (`decide_mv`). A line `a + b N` fitted to the outputs after 1 to 8 clocks gives a step `a`, which the reset's release and the last clock leave once, and a slope `b` for each clock, and the kick of the decision clock's edge (about -2.4 mV on the earlier drawing of the core) is added to the step: the comparators see it, because at ss a 2 fF pair at N = 1 reads equal on transistors with 1.2 mV to spare before the edge. The output before the first clock is left out, because the first phi2 moves it by a fixed amount that belongs to the step. For a read of N clocks the model then takes `offset_ff = (a + b N) Cint / (N VDD)`. On the earlier drawing the step was about half of the offset at N = 8, so referred to the input the offset at N = 1 was about four times that at N = 8. On the symmetric core both are near zero without mismatch (0.45 mV at N = 1, 2 and 8 at tt), and their spread over mismatch (sigma 2.3 mV for the step and 0.21 mV a clock at ss, 20 runs of `make model-sweeps`) sets the yield at small N (`doc/notes/core-reset-release-step.md`).
 
 Noise (`model/noise.py`) is kT/C of both lines each clock plus the OTA's sampled noise in phi2, in reset and on the input common-mode loop, as the `.noise` bench (`benches/noise.sp`) prints them. The reset's sample enters as the voltage it leaves on Caz, which the lines carry in every clock, and the step it leaves on Cint (`doc/notes/core-reset-noise-sample.md`); the model adds the two in full at any N, a bound for their correlation that the bench resolves at N = 8. `make model-sweeps` takes those figures from the noise bench's own runs. Like that bench's figure, it is an estimate from `.noise`, and only the sweeps' yields use it.
 
@@ -91,7 +91,7 @@ the offset bench's own stimulus.
 
 ## Known limits
 
-At small N the model is optimistic. On the drawn core the last phi1 of a read takes back about 17% of the last clock's step at ss (`doc/notes/core-reset-release-step.md`), which the hold run's gain does not see; at N = 8 that is about 2% of the output and inside the agreement row, but at N = 1 it is 17% of the signal. On the present core at ss the transistors read a 2 fF pair at N = 1 as equal without mismatch, while the model's yield at N = 1 is 0.55 over mismatch (`doc/model/sweeps.csv` of 2026-12-23 10:32 UTC), so the count from which the datasheet's table meets the yield is a lower bound until `classify_nint_short` holds.
+At small N the model may be optimistic. On the earlier drawing of the core the last phi1 of a read took back about 17% of the last clock's step at ss (`doc/notes/core-reset-release-step.md`), which the hold run's gain does not see; at N = 8 that is about 2% of the output and inside the agreement row, but at N = 1 it is 17% of the signal. On the symmetric core the transistors read a 2 fF pair at N = 1 right at tt and ss without mismatch, with 0.49 fF of margin at ss (`classify_nint_short`), and the model's yield over mismatch at ss is 0.819 at N = 1 and 0.998 at N = 2 (`doc/model/sweeps.csv`). The last-phi1 loss was not measured again on this drawing, so the count from which the datasheet's table meets the yield (N = 2) rests on the model, with `classify_nint_short` as its check without mismatch.
 
 The model reads the output's change with the RX parasitic at 5 fF as about 7 to 9% from 121 to 484 fF, where the transistors read 0.4 to 5.1% in the CI run (and 14 to 15% with the difference on pixel B). The hold run sees the input common-mode loop's residue only in its small-signal settling, not the offset of the summing nodes' mean during a read, and the measured offset is taken at Cp = 121 fF only, so the model's parasitic curve in `doc/model/sweeps.csv` is not a figure for the parasitic rows.
 
