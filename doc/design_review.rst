@@ -213,16 +213,19 @@ channel added the R6 cases.
        offset, because the RX summing node ends each phi2 about 0.9 mV from the level the line
        is reset to, and the extra 363 fF of line carries that into the integrator every clock.
      - serious
-     - *pending*. The core is to be redrawn symmetric about its centre line, so that every
-       coupling onto one summing node or gate reaches its partner too. A first symmetric
-       drawing (DRC- and LVS-clean) read at most 2.4% (``parasitic``) and 2.9%
-       (``parasitic_58``) at tt, ss and ff, with one read's offset within 0.04 fF of zero, and
-       an earlier cut of it 1.9 to 2.7% at the two crossings, but it left the outputs'
-       common mode at 0.57 V against VCM at 0.90 V at tt, and the comparators then missed 2 fF
-       pairs, so it was not kept.
-     - Project rows ``parasitic`` and ``parasitic_58`` of ``signoff/crossing.toml`` at both
-       crossings, on the extracted core; the crossing runs, now on the extracted core
-       (``doc/crossings.md``).
+     - The core is drawn as two mirror halves about its centre line, with explicit rows,
+       tracks and trunks in place of the channel router (``doc/notes/layout-symmetric-core.md``).
+       Every device keeps the schematic's finger width, because halving a bias device's fingers
+       to centre it moved vbref by 15 mV and pulled the outputs' common mode to 0.57 V. The
+       input common-mode loop's sense and reference nodes swap trunk columns from side to side
+       and its kick switch is flipped in one row, so both see reset's edges alike. The crossing
+       now reads 2.90% and 3.22%, ss at 1.62 V and 85 C 2.19% and 2.60%, and the new least
+       margin, ff at 1.62 V and 85 C, 3.41% and 3.56%. The project's 3% margin is still missed
+       at those two ff crossings and on 58 fF at fs, 1.62 V and -20 C (3.17%), pending.
+     - Project rows ``parasitic``, ``parasitic_58`` and their 3% margins
+       ``parasitic_margin`` and ``parasitic_58_margin`` of ``signoff/crossing.toml`` at the
+       four crossings with least margin, on the extracted core, and the same margins at tt, ss and ff in the
+       channel; every crossing on the extracted core in ``doc/crossings.md``.
    * - R6-2
      - Classify deck on the extracted core, 2 fF on 0 fF, nint = 1, no mismatch: at ss read 1
        gives +9.45 mV and read 2 -21.4 mV against a 10.8 mV threshold, so the pair reads equal
@@ -230,12 +233,15 @@ channel added the R6 cases.
        at tt (-5.2 and -0.9 at ss), and referred to the input it grows as 1/N. The schematic
        core reads no offset at any N.
      - serious
-     - *pending*. About 40% of a is the step when reset opens and the rest comes in the last
-       phi1 and the decision clock's edge (``doc/notes/core-reset-release-step.md``). Opening
-       the auto-zero switches or the hold switches a few ns first did not help at ss, so the
-       phase generator is unchanged. The symmetric redraw of R6-1 is the remedy in hand. The
-       datasheet states the model's yield against ``nint``.
-     - Project row ``classify_nint_short`` (2 fF at nint = 1 and 2, tt and ss), pending.
+     - The step and the slope came from the drawing, not the schematic: the CMFB's node and
+       clocks reached the two outputs unequally just as the auto-zero switches opened, and the
+       gates kept the difference (``doc/notes/core-reset-release-step.md``). On the symmetric
+       core one read's offset is +0.45 mV at N = 1, 2 and 8 at tt, and a 2 fF pair at nint = 1
+       reads right with 0.72 fF of margin at tt and 0.49 fF at ss. The phase generator is
+       unchanged. The datasheet states the model's yield against ``nint``.
+     - Project rows ``classify_nint_short`` (2 fF at nint = 1 and 2, tt and ss) and
+       ``offset_systematic`` (one read's offset at zero difference within 0.05 fF on both
+       baselines at every corner).
    * - R6-3
      - ``cm_stability`` left out phi1, which an earlier measurement had found to be the input
        common-mode loop's worst configuration (44.7 deg at ff under a heavier comparator load,

@@ -86,67 +86,65 @@ The logic's flow reports 4.5 uA at tt (8.1 uW at 1.8 V with every net but the cl
 in ten clocks), which d_cosim does not draw; with it the channel takes about 113.6 uA at tt
 (limit 180 uA).
 
-The drawn core is 45.0 um wide and 320.3 um tall, with zero DRC errors in Magic's and the kit's
-KLayout rules and an LVS match. Its locked row `core_parasitic` runs on the drawn core alone: the
-core bench holds only `rdo_integrator` and feeds its bias currents, VCM, phases and TX steps from
-sources with the levels, output impedances and edges measured in the channel
-(`doc/notes/core-bench-sources.md`). It reads 3.26% at tt, 3.90% at ss and 2.47% at ff, against
-the channel's 3.14%, 3.94% and 4.20%. The gap at ff is the present drawing's sensitivity to
-reset's edges. The channel's parasitic deck allows 5 ns steps and its phase edges set no
-breakpoints, and rerunning it at ff with smaller steps gave 3.49% (0.5 ns), 2.11% (0.2 ns) and
-3.27% (0.1 ns), so the channel's parasitic figures carry about 1% of time-step spread on this
-drawing (`doc/notes/layout-parasitic-crossing.md`). The core's width is held by the project row
-`core_width` (at most 50 um).
+The drawn core is 48.5 um wide and 344.6 um tall, with zero DRC errors in Magic's and the kit's
+KLayout rules and an LVS match. It is drawn as two mirror halves about its centre line
+(`doc/notes/layout-symmetric-core.md`): the left half holds the P side (RX, sump, gp, outn) and
+the right half its partner, and the devices that both sides share are split across the axis or
+centred on it. The script lists every row, every channel's track order and every trunk's column,
+with no router, so each net of a pair has the same neighbours. Its locked row `core_parasitic`
+runs on the drawn core alone: the core bench holds only `rdo_integrator` and feeds its bias
+currents, VCM, phases and TX steps from sources with the levels, output impedances and edges
+measured in the channel (`doc/notes/core-bench-sources.md`). It reads 1.91% at tt, 1.92% at ss
+and 1.86% at ff. The core's width is held by the project row `core_width` (at most 50 um).
 
-A review of the finished channel found the drawn core's systematic error, not its mismatch, behind
-two misses (`doc/design_review.rst`, R6-1 and R6-2). At ff transistors with res and cap high,
-1.98 V and 85 C, the parasitic row reads 5.03% on 0 fF and 5.50% on 58 fF, because the RX
-summing node ends each phi2 about 0.9 mV from the level the line is reset to. These two cases are
-the configuration `signoff/crossing.toml` in CI, open in `signoff/pending`. And one read's offset
-fits a + bN, with a = -8.1 mV and b = -1.3 mV a clock at tt (-5.2 and -0.9 mV at ss), so a 2 fF
-pair at nint = 1 reads equal at ss (`classify_nint_short`, `doc/notes/core-reset-release-step.md`).
-Opening the auto-zero or the hold switches first did not help. The schematic core shows neither.
-A drawing symmetric about the core's centre line is the remedy in hand. Its first cut (kept on the branch
-`symmetric-core`, not merged) is DRC- and LVS-clean and read at most 2.4% on `parasitic`, 2.9% on
-`parasitic_58` and 0.04 fF of offset at tt, ss and ff, but its outputs' common mode sat at 0.57 V
-against VCM at 0.90 V at tt, and the comparators then missed 2 fF pairs, so it is not in the
-channel.
+A review of the finished channel found the earlier drawing's systematic error, not its mismatch,
+behind two misses (`doc/design_review.rst`, R6-1 and R6-2). At ff transistors with res and cap
+high, 1.98 V and 85 C, the parasitic row read 5.03% on 0 fF and 5.50% on 58 fF, because the RX
+summing node ended each phi2 about 0.9 mV from the level the line is reset to. And one read's
+offset fitted a + bN with a = -8.1 mV and b = -1.3 mV a clock at tt, so a 2 fF pair at nint = 1
+read equal at ss. The CMFB's node and clocks reached the two outputs unequally just as reset
+released the auto-zero switches (`doc/notes/core-reset-release-step.md`). The schematic core
+shows neither, and has no second common-mode state from any start tried
+(`doc/notes/core-common-mode-robustness.md`). The symmetric drawing removes the error: one
+read's offset is 0.45 mV at N = 1, 2 and 8 at tt (row `offset_systematic`), and
+`classify_nint_short` is met with 0.49 fF of margin at ss. Its first cut halved single-finger
+bias devices to centre them, and since the kit's models are binned in width, vbref rose by
+15 mV and the outputs' common mode fell to 0.57 V, so every device now keeps the schematic's
+finger width. At fast, hot corners a fixed error of the summing nodes' mean after reset's release
+remains. The parasitic rows meet the specification's 5% at every corner and crossing, and the
+project's 3% margin at tt, ss and ff, but not at the ff crossings (3.41% and 3.56% at 1.62 V and
+85 C, 3.22% on 58 fF at 1.98 V and 85 C with res and cap high) nor on 58 fF at fs, 1.62 V and
+-20 C (3.17%), which `signoff/crossing.toml` holds, pending after ten recorded attempts.
 
 The datasheet states the resolution against the integration count from the model's yield over
 mismatch at ss, with each sample's offset taken as a + bN from its transistor reads (`make
-model-sweeps` of 2026-12-23, 20 transistor samples, 1000 model samples, on the present drawing):
-0.553 at N = 1, 0.91 at N = 2, 0.995 at N = 3 and 1.0 from N = 4 to 16. The model misses a loss
-of about 17% of the last clock's signal in the last phi1 at N = 1, so N = 3 is a lower bound
-(`doc/model.md`).
+model-sweeps` of 2026-12-23, 20 transistor samples, 1000 model samples, symmetric core): 0.819 at
+N = 1, 0.998 at N = 2 and 1.0 from N = 3 to 16, so the channel meets the specification's yield
+from N = 2.
 
-Three findings on the drawn core shaped it (`doc/notes/`, `doc/design_review.rst` R5-1 to R5-3).
-First, clock edges coupled unequally into the floating RX and dummy lines gave a steady offset of
-0.26 to 0.38 fF; the lines now take their own tracks beside their switches
-(`layout-line-clock-coupling.md`). Second, about 1 to 3 fF from the outputs onto the OTA's
-floating gates, from the input common-mode loop's output onto its sense node, and from reset's
-edges onto the loop's stored nodes and VCM held the summing nodes 1 to 3 mV off where the lines
-are reset, and the 363 fF between the RX and dummy lines turned that into a 14 to 15% change of
-the output with the difference on pixel B. The switches now have rows of their own, each
-auto-zero switch has an always-off dummy to the other output, the loop's two stored nodes carry
-the same devices, and floating gates keep a track's distance from moving nets
-(`layout-floating-node-coupling.md`). Third, the ladder's string is a quarter of its old
-resistance (33 uA), so VCM moves a quarter as far, and Cint is drawn at 8.0 um so that with its
-wiring it makes the 150 fF the ladder's thresholds assume (`layout-extracted-gain.md`). The drawn
-core now carries a steady offset of about -0.12 fF on the 0 fF baseline and -0.15 fF on 58 fF
-(mean of the mismatch bench's samples); the double read cancels it, and the offset rows bound its
-spread. With VCM stiffer, the loop bench's charge kick on VCM decayed faster than the loop rings,
-so the bench now steps VCM through 1 kOhm (`doc/notes/loop-bench-vcm-step.md`).
+Three findings on the first drawn core shaped the drawing before it (`doc/notes/`,
+`doc/design_review.rst` R5-1 to R5-3). First, clock edges coupled unequally into the floating
+RX and dummy lines gave a steady offset of 0.26 to 0.38 fF; the lines take their own tracks
+beside their switches (`layout-line-clock-coupling.md`). Second, about 1 to 3 fF from the
+outputs onto the OTA's floating gates, from the input common-mode loop's output onto its sense
+node, and from reset's edges onto the loop's stored nodes and VCM held the summing nodes 1 to
+3 mV off where the lines are reset, and the 363 fF between the RX and dummy lines turned that
+into a 14 to 15% change of the output with the difference on pixel B. The switches have rows of
+their own, each auto-zero switch has an always-off dummy to the other output, and floating gates
+keep a track's distance from moving nets (`layout-floating-node-coupling.md`). Third, the
+ladder's string is a quarter of its old resistance (33 uA), so VCM moves a quarter as far, and
+Cint is drawn at 8.0 um so that with its wiring it makes the 150 fF the ladder's thresholds
+assume (`layout-extracted-gain.md`). With VCM stiffer, the loop bench's charge kick on VCM
+decayed faster than the loop rings, so the bench steps VCM through 1 kOhm
+(`doc/notes/loop-bench-vcm-step.md`).
 
 The offset is cancelled in the reset clock: each OTA gate sits behind a 300 fF storage capacitor
 and is switched to the opposite output while the summing nodes are held at VCM, and the input
 common-mode loop is closed on itself in the same clock. The residual offset keeps its sign in
 both reads, so it can still only turn a class into equal. The crossing corners (ss and ff at
 1.62 V and 85 C, ff at 1.98 V and -20 C, sf and fs, and the passives against the transistors)
-were run once on the schematic outside CI by `make crossings` and all passed; the results are in
-`doc/crossings.md`. Their configuration now runs the extracted core, but `make crossings` has not
-been run again since, so `doc/crossings.md` is still that schematic record of 2026-12-22. One
-crossing on the extracted core, ff with res and cap high at 1.98 V and 85 C, was run alone and
-missed the parasitic rows as above.
+run on the extracted core outside CI by `make crossings`, and all pass
+(`doc/crossings.md`, run of 2026-12-23 on the symmetric core).
 
 The noise row's reset term changed in its measurement, not in the circuit
 (`doc/notes/core-reset-noise-sample.md`). The bench used to take the outputs' whole noise in the
@@ -215,6 +213,6 @@ of the specification not built yet.
 | `model/` | The behavioural model in Python, with its two signoff benches (`python3 -m model.agreement`, `python3 -m model.mismatch`) and the sweeps |
 | `flow/` | The logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`) |
 | `benches/` | ngspice decks for the signoff rows |
-| `signoff/` | The configurations (`readout` for the channel, `integrator` for the drawn core, `crossing` for the channel's parasitic rows at two crossings), the locked limits and the pending list |
+| `signoff/` | The configurations (`readout` for the channel, `integrator` for the drawn core, `crossing` for the channel's parasitic rows at the four crossings with least margin), the locked limits and the pending list |
 | `tests/` | The project's own tests; `tests/cases/` holds their inputs, `tests/logic/` the cocotb logic bench, `tests/faults/` the planted faults |
 | `doc/` | Datasheet, model note, design review table, design notes, the crossing record and the layout pictures |
