@@ -265,5 +265,5 @@ channel added the R6 cases.
        channel, and the comparators' input networks load its outputs
        (``doc/notes/core-bench-sources.md``).
      - ``core_parasitic`` on the extracted core at tt, ss and ff (``signoff/integrator.toml``):
-       3.26, 3.90 and 2.47% against the channel's 3.14, 3.94 and 4.20%. The gap at ff is the
-       present drawing's sensitivity to reset's edges.
+       1.91, 1.92 and 1.86% at tt, ss and ff on the symmetric core, against the channel's 1.47,
+       2.06 and 2.85% (3.26, 3.90 and 2.47% on the earlier drawing).

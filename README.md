@@ -33,27 +33,27 @@ integrator's own offset cannot flip a class, only turn it into equal.
 The integrator core (`rdo_integrator`) is drawn by `layout/rdo_integrator.tcl` and every row that
 names it runs on its extracted netlist (Magic, capacitance only); the other blocks are
 schematics with estimated wire loads. The figures below are from the clean-clone `.ci/run` of
-commit 2f13659 on 2026-12-23 (`signoff run` of `signoff/readout.toml`, `signoff/integrator.toml`
+commit 74c93e5 on 2026-12-23 (`signoff run` of `signoff/readout.toml`, `signoff/integrator.toml`
 and `signoff/crossing.toml`), over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res
-high) and ff (1.98 V, 85 C, cap and res low), and for the crossing configuration two crossings of
-the specification's ranges. Rows marked *project* are the project's own, from the design review.
-The core's configuration ends in SIGNOFF PASS. The channel's and the crossing's end in SIGNOFF
-OPEN, with three rows not met and listed in `signoff/pending`: `classify_nint_short` at ss and the
-two crossing rows at ff with res and cap high.
+high) and ff (1.98 V, 85 C, cap and res low), and for the crossing configuration the four
+crossings of the specification's ranges with least margin on the parasitic rows. Rows marked
+*project* are the project's own, from the design review. The channel's and the core's
+configurations end in SIGNOFF PASS. The crossing configuration ends in SIGNOFF OPEN, with its two
+3% margin rows not met and listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | classify_typical: 6 pairs right over both reads, tt | at least 1 | 1 | tt | extracted core | met |
 | classify: 6 pairs right over both reads, every corner | at least 1 | 1 | all | extracted core | met |
 | read_time: start to valid | at most 11 us | 10.742 us | all | extracted core | met |
-| supply_current: average over a double read | at most 180 uA | 109.1 uA | tt | extracted core | met |
-| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 4.20% | ff | extracted core | met |
+| supply_current: average over a double read | at most 180 uA | 109.0 uA | tt | extracted core | met |
+| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 2.85% | ff | extracted core | met |
 | noise: input-referred, 8 integrations | at most 0.1 fF | 0.041 fF | ss | extracted core (.noise estimate) | met |
 | noise_stretch | at most 0.05 fF | 0.041 fF | ss | extracted core (.noise estimate) | met (stretch) |
 | mismatch_yield: 2 fF classified right, 100 samples | at least 0.99 | 1.00 | ss | model, offsets from the extracted core | met |
-| model_agreement: output after 8 integrations, 2 fF on 58 fF | at most 5% | 2.77% | ss | model against extracted core | met |
+| model_agreement: output after 8 integrations, 2 fF on 58 fF | at most 5% | 2.40% | ss | model against extracted core | met |
 | dm_stability: differential loop phase margin | at least 60 deg | 69.4 deg | ss | extracted core | met |
-| cm_stability: CMFB and input common-mode loops, reset, integrating and hold | at least 45 deg | 62.0 deg | ff | extracted core | met |
+| cm_stability: CMFB and input common-mode loops, reset, integrating and hold | at least 45 deg | 61.8 deg | ff | extracted core | met |
 | bias_startup: 1 and 100 us ramps | at most 20 us | 0.59 us | ss | schematic | met |
 | selftest_open_path: open RX-side injection flagged | at least 1 | 1 | - | logic bench on the model | met |
 | logic_bench: failed checks | at most 0 | 0 | - | logic bench on the model | met |
@@ -61,26 +61,30 @@ two crossing rows at ff with res and cap high.
 | flow_violations | at most 0 | 0 | - | routed logic | met |
 | flow_setup_slack, slow and fast, 5% derate | at least 0 | +149.0 ns | - | routed logic | met |
 | flow_hold_slack, slow and fast, 5% derate | at least 0 | +0.204 ns | - | routed logic | met |
-| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 4.68% | ss | extracted core | met |
-| *project* parasitic_negative: as parasitic, difference on pixel B | at most 5% | 2.34% | ff | extracted core | met |
-| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt | every one at most 5% | 3.88% | tt | extracted core | met |
-| *project* offset_0: one read at zero difference, 0 fF, sigma of 100 samples | at most 0.25 fF | 0.045 fF | ss | extracted core | met |
-| *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.046 fF | ss | extracted core | met |
-| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 0.078 mV | ss | extracted core | met |
+| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 2.99% | ff | extracted core | met |
+| *project* parasitic_negative: as parasitic, difference on pixel B | at most 5% | 2.54% | ss | extracted core | met |
+| *project* parasitic_margin, parasitic_58_margin: both held to 3% | at most 3% | 2.85%, 2.99% | ff | extracted core | met |
+| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt | every one at most 5% | 2.07% | tt | extracted core | met |
+| *project* offset_systematic: one read at zero difference, no mismatch, 0 and 58 fF | within 0.05 fF | -0.019 fF | ff, 58 fF | extracted core | met |
+| *project* offset_0: one read at zero difference, 0 fF, sigma of 100 samples | at most 0.25 fF | 0.036 fF | ss | extracted core | met |
+| *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.036 fF | ss | extracted core | met |
+| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 0.072 mV | ss | extracted core | met |
 | *project* classify_nint: 2 fF at nint = 4 and 15 | at least 1 | 1 | tt | extracted core | met |
-| *project* classify_nint_short: 2 fF on 0 fF at nint = 1 and 2, tt and ss | at least 1 | 0 | ss, nint = 1 | extracted core | missed, pending |
+| *project* classify_nint_short: 2 fF on 0 fF at nint = 1 and 2, tt and ss | at least 1 | 1 | all | extracted core | met |
 | *project* classify_saturated: 58 fF pairs on the 58 fF baseline | at least 1 | 1 | ss | extracted core | met |
 | *project* inject_classify: test mode, inj = 00 to 11 | at least 1 | 1 | all | extracted core | met |
-| *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 92.0% | ss | extracted core | met |
-| core_parasitic (`integrator.toml`): as parasitic, the core driven alone | at most 5% | 3.90% | ss | extracted core | met |
-| *project* core_width (`integrator.toml`) | at most 50 um | 45.0 um | - | drawn core | met |
-| *project* parasitic at ff, 1.98 V, 85 C, res and cap high (`crossing.toml`) | at most 5% | 5.03% | ff crossing | extracted core | missed, pending |
-| *project* parasitic_58 at the same crossing (`crossing.toml`) | at most 5% | 5.50% | ff crossing | extracted core | missed, pending |
+| *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 94.0% | ss | extracted core | met |
+| core_parasitic (`integrator.toml`): as parasitic, the core driven alone | at most 5% | 1.92% | ss | extracted core | met |
+| *project* core_width (`integrator.toml`) | at most 50 um | 48.5 um | - | drawn core | met |
+| *project* parasitic at four crossings (`crossing.toml`) | at most 5% | 3.41% | ff, 1.62 V, 85 C | extracted core | met |
+| *project* parasitic_58 at the same crossings (`crossing.toml`) | at most 5% | 3.56% | ff, 1.62 V, 85 C | extracted core | met |
+| *project* parasitic_margin at the same crossings (`crossing.toml`) | at most 3% | 3.41% | ff, 1.62 V, 85 C | extracted core | missed, pending |
+| *project* parasitic_58_margin at the same crossings (`crossing.toml`) | at most 3% | 3.56% | ff, 1.62 V, 85 C (also 3.22% and 3.17% at two others) | extracted core | missed, pending |
 
-`make model-sweeps` (outside CI, 2026-12-23, on the same sources, 26 min) gives a yield of 1.00 at each
-of tt, ss and ff over 1000 model samples, with the offsets' spread from 20 mismatch runs a corner;
-its transfer curve, parasitic sweep and the offset histogram of the signoff run are the curves of
-`doc/datasheet.md`.
+`make model-sweeps` (outside CI, 2026-12-23, on the symmetric core, 25 min) gives a yield of 1.00
+at each of tt, ss and ff over 1000 model samples, with the offsets' spread from 20 mismatch runs a
+corner; its transfer curve, parasitic sweep and the offset histogram of the signoff run are the
+curves of `doc/datasheet.md`.
 
 The logic's flow reports 4.5 uA at tt (8.1 uW at 1.8 V with every net but the clock toggling once
 in ten clocks), which d_cosim does not draw; with it the channel takes about 113.6 uA at tt
@@ -163,15 +167,14 @@ signoff's own table words every status "on the schematic", since most blocks are
 run's `build/signoff/readout/netlists/rdo_integrator.spice` is the Magic extraction that the
 rows simulated.
 
-`.ci/run` on a clean clone of commit 2f13659 with an empty HOME took 25 min 23 s on 8 cores on
-2026-12-23 (rc 0; `time`: 157.5 CPU-minutes user). The channel's rows took 18.3 min and its three
-planted faults 6.2 min, the crossing and core configurations under a minute each. That is within
+`.ci/run` on a clean clone of commit 74c93e5 with an empty HOME took 28 min 39 s on 8 cores on
+2026-12-23 (rc 0; `time`: 180.8 CPU-minutes user). The channel's rows took 20.8 min and its three
+planted faults 6.1 min, the crossing and core configurations under a minute each. That is within
 the 30 minutes aimed at, but over the 150 CPU-minutes that would let a 2-core machine finish
-within CI's two hours. The 100 mismatch samples of `model_mismatch` (41 to 56 s of CPU each) and
-the 36 whole-channel classify runs (about 67 s each at tt) take most of it. ngspice's KLU solver
-(`[spice] options = "klu"`, the same answers as the default solver to the last printed digit on a
-classify run and a model read) and 10 ns steps in the model's read deck keep a mismatch sample
-under a minute.
+within CI's two hours. The 100 mismatch samples of `model_mismatch` took 82 CPU-minutes (38 to
+66 s each, the spread coming from the machine's load, since the samples run the same decks). ngspice's KLU solver (`[spice] options = "klu"`), 10 ns steps in the
+model's read deck and the classify deck, and 3 ns steps in the model's hold deck (a third of its
+time) keep a mismatch sample under a minute.
 
 ## Use
 

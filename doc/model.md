@@ -44,18 +44,19 @@ The planted fault `cint_size_model` resizes the schematic's Cint to 7.0 um while
 
 ## Results
 
-The figures of the current core are from `signoff run signoff/readout.toml` of 2026-12-23 on the
-extracted core of `doc/notes/layout-floating-node-coupling.md` (Cint drawn at 8.0 um, the ladder
-at 55 kOhm). The rows marked as earlier are from the CI run of commit 1ec6e9a (2026-12-22) and
-from `signoff sim signoff/readout.toml BENCH --corner X` on the first drawn core, whose RX line
-took unequal clock coupling (`doc/notes/layout-line-clock-coupling.md`).
+The figures of the current core are from the clean-clone CI run of commit 74c93e5 (2026-12-23,
+`signoff run signoff/readout.toml`) on the extracted symmetric core
+(`doc/notes/layout-symmetric-core.md`). The rows marked as earlier are from earlier drawings:
+the CI run of commit 1ec6e9a (2026-12-22), and `signoff sim signoff/readout.toml BENCH --corner X`
+on the first drawn core, whose RX line took unequal clock coupling
+(`doc/notes/layout-line-clock-coupling.md`).
 
 | Run | Corner | Figure | Source |
 |---|---|---|---|
-| `model` | tt | agreement 2.46%, gain 88.4%, model 172.2 mV, transistors 168.1 mV, offset -0.178 fF | model against extracted core |
-| `model` | ss | agreement 2.77%, gain 85.9%, model 134.5 mV, transistors 130.9 mV, offset -0.144 fF | model against extracted core |
-| `model` | ff | agreement 1.44%, gain 89.4%, model 224.7 mV, transistors 221.6 mV, offset -0.149 fF | model against extracted core |
-| fault `cint_size_model` | tt, ss, ff | agreement 30.1 to 31.6% (row fails, fault caught) | model against extracted core |
+| `model` | tt | agreement 2.03%, gain 86.6%, model 188.3 mV, transistors 184.5 mV, offset +0.004 fF | model against extracted core |
+| `model` | ss | agreement 2.39%, gain 84.9%, model 145.5 mV, transistors 142.1 mV, offset +0.004 fF | model against extracted core |
+| `model` | ff | agreement 1.34%, gain 87.1%, model 236.8 mV, transistors 233.6 mV, offset -0.016 fF | model against extracted core |
+| fault `cint_size_model` | tt, ss, ff | row fails, fault caught | model against extracted core |
 | `model_mismatch`, 100 samples | ss | yield 1.00 (100 of 100) | model, offsets from the extracted core |
 | `model` on the earlier core (CI run of 1ec6e9a) | tt, ss, ff | agreement 1.70 to 2.06%, gain 80.4 to 81.3% | model against extracted core |
 | `model_mismatch`, 100 samples, first drawn core | ss | yield 0.94 (94 of 100) | model, offsets from the extracted core |
@@ -64,26 +65,27 @@ The mismatch run gave these spreads at ss over its 100 samples:
 
 | Figure | Mean | Sigma | Range |
 |---|---|---|---|
-| Offset, 0 fF baseline | -0.123 fF | 0.046 fF | -0.221 to -0.024 fF |
-| Offset, 58 fF baseline | -0.147 fF | 0.046 fF | -0.242 to -0.043 fF |
-| Comparator H | 0.16 mV | 3.14 mV | -8.7 to 7.5 mV |
-| Comparator L | 0.65 mV | 2.99 mV | -5.8 to 7.1 mV |
+| Offset, 0 fF baseline | +0.003 fF | 0.036 fF | -0.071 to +0.111 fF |
+| Offset, 58 fF baseline | +0.001 fF | 0.036 fF | -0.075 to +0.109 fF |
+| Comparator H | 0.16 mV | 3.12 mV | -8.7 to 7.5 mV |
+| Comparator L | 0.65 mV | 2.98 mV | -5.8 to 7.1 mV |
 | Tap error at tap 8 | -0.05% | 0.39% | -1.0 to 1.0% |
 
-The offset's mean comes from the present drawing of the core; the earlier drawing read 0.014 fF
-and 0.103 fF, with the same sigma (`doc/notes/layout-floating-node-coupling.md`). The double
-read cancels it: both reads of a pair carry it with the same sign. On the first drawn core the
-offset's mean was 0.261 fF on 0 fF and 0.370 fF on 58 fF, with the same sigma. All six failing
-samples failed on read 2 of the ridge-first pair on the 58 fF baseline. At ss the model's gain
-on that baseline was then 80.6% of `8 dC VDD / Cint`, so a 2 fF pair gave 123 mV against a
-threshold of 86.5 mV, 36 mV of margin, and the mean offset (76 mV per fF at the output) took
-28 mV of it, which left 1.6 sigma. The offset rows bound only the offset's sigma, so the mean
-offset does not show there. The ladder's wider string halves the tap error's sigma.
+On the symmetric core the offset's mean is within 0.003 fF of zero. The drawing before it read
+-0.123 fF and -0.147 fF with a sigma of 0.046 fF, the one before that 0.014 fF and 0.103 fF
+(`doc/notes/layout-floating-node-coupling.md`), and the first drawn core 0.261 fF and 0.370 fF.
+The double read cancels the mean, since both reads of a pair carry it with the same sign. On the
+first drawn core six samples failed, all on read 2 of the ridge-first pair on the 58 fF
+baseline: the model's gain on that baseline was then 80.6% of `8 dC VDD / Cint`, so a 2 fF pair
+gave 123 mV against a threshold of 86.5 mV, and the mean offset (76 mV per fF at the output) took
+28 mV of that margin, which left 1.6 sigma. The offset rows bound only the offset's sigma, so the
+row `offset_systematic` holds the mean without mismatch. The ladder's wider string halves the tap
+error's sigma.
 
-A sample now costs 47 to 75 s of CPU, 58 s on average: about 10 s for the references, 13 s for
-the hold run and 2 x 15 to 20 s for the reads, which run at 10 ns steps (against 5 ns the read
-moves by 0.02 to 0.04 mV, under 0.001 fF). The earlier CI runs, at 5 ns and without KLU, took
-91 s on average. The `model` bench costs 75 to 105 s a corner.
+A sample cost 38 to 66 s of CPU in that run, 49 s on average, the spread coming from the
+machine's load. Its reads run at 10 ns steps (against 5 ns the read moves by 0.02 to 0.04 mV,
+under 0.001 fF) and its hold run at 3 ns (against 1 ns its figures move by 0.5% or less, in a
+third of the time). The earlier CI runs, at 5 ns and without KLU, took 91 s on average.
 
 Signoff runs a bench once for rows with the same samples and corners, so the rows `offset_0` and
 `offset_58` take `model_mismatch.offset_0_ff` and `offset_58_ff` over the same 100 samples, from
