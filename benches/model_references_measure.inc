@@ -27,9 +27,11 @@ echo "ladder_vcm_mv = $&vcm_mv"
 
 * Comparators at tap 8: bisection of each one's trip point over +-25 mV about the threshold, to
 * 0.2 mV. The latch regenerates in about 1 ns, and with the default step a run decides wrongly
-* up to 30 mV from its trip point, so each run is held to 50 ps steps. The search state is kept in
-* variables, because each run's plot is dropped after it is read. A trip point at either end of
-* the range prints no figure.
+* up to 30 mV from its trip point, so each run is held to 50 ps steps. Each run ends 14 ns after
+* the clock's edge: against 20 ns, ending 10 ns after it moved a trip point by one 0.2 mV step for
+* 2 of the 12 comparators of six mismatch samples at ss and -20 C, and 14 ns moved none. The
+* search state is kept in variables, because each run's plot is dropped after it is read. A trip
+* point at either end of the range prints no figure.
 let bound = threshold - 0.025
 set low_h = "$&bound"
 set low_l = "$&bound"
@@ -53,7 +55,7 @@ repeat 8
   alter vlp dc = $&level
   let level = $mid - $vd_l / 2
   alter vln dc = $&level
-  tran 10p 30n 0 50p
+  tran 10p 24n 0 50p
   let q_h = v(qh)[length(v(qh)) - 1]
   let q_l = v(ql)[length(v(ql)) - 1]
   set q_h = "$&q_h"

@@ -21,9 +21,8 @@ def main():
     (runner.workdir / "params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1))
 
     # transistors: the read itself, and the zero-difference read that gives the model its offset
-    deck = bench.BENCHES / "model_read.sp"
-    read = runner.run_deck("model_read_signal", deck, ["read_mv"], bench.array(BASE_FF + DELTA_FF, BASE_FF))
-    zero = runner.run_deck("model_read_zero", deck, ["read_mv"], bench.array(BASE_FF, BASE_FF))
+    read, zero = bench.read_pair(runner, "model_read", (BASE_FF + DELTA_FF, BASE_FF), (BASE_FF, BASE_FF),
+                                 clocks=INTEGRATIONS)
     offset_ff = bench.offset_ff(zero["read_mv"] * 1e-3, params, INTEGRATIONS)
 
     channel = Channel(params)

@@ -18,6 +18,18 @@ def array(c_a_ff, c_b_ff, cp_ff=121.0, cd_ff=121.0):
     return {"cp": farads(cp_ff), "cd": farads(cd_ff), "ctx": "0.5p", "c_a": farads(c_a_ff), "c_b": farads(c_b_ff)}
 
 
+def read_pair(runner, name, first, second, clocks=8):
+    """Two reads of benches/model_read.sp in one run, first and second each a pixel pair
+    (c_a, c_b) in fF. Returns each read's figures (read_names) under their plain names."""
+    params = array(*first)
+    other = array(*second)
+    params.update(c_a2=other["c_a"], c_b2=other["c_b"])
+    reads = ("first", "second")
+    names = [f"{read}_{figure}" for read in reads for figure in read_names(clocks)]
+    figures = runner.run_deck(name, BENCHES / "model_read.sp", names, params)
+    return tuple({figure: figures[f"{read}_{figure}"] for figure in read_names(clocks)} for read in reads)
+
+
 def offset_ff(vd, params, integrations=8):
     """Output at zero difference referred to the input as the offset rows refer it."""
     return vd * params.c_int / (integrations * params.vdd) / FEMTO

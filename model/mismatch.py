@@ -41,10 +41,11 @@ def main():
     params = characterise(runner=runner)
 
     # zero-difference reads with the offset bench's own stimulus, so the offsets are the offset rows'
+    # both baselines in one run, so that they read the same devices
     offsets, lines = {}, {}
-    for base_ff in BASELINES_FF:
-        figures = runner.run_deck(f"model_read_zero_{base_ff:g}", bench.BENCHES / "model_read.sp",
-                                  bench.read_names(INTEGRATIONS), bench.array(base_ff, base_ff))
+    reads = bench.read_pair(runner, "model_read_zero", *((base_ff, base_ff) for base_ff in BASELINES_FF),
+                            clocks=INTEGRATIONS)
+    for base_ff, figures in zip(BASELINES_FF, reads):
         offsets[base_ff] = bench.offset_ff(figures["read_mv"] * 1e-3, params, INTEGRATIONS)
         lines[base_ff] = bench.offset_line(figures, INTEGRATIONS)
 

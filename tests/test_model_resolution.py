@@ -27,8 +27,13 @@ def reads(step, clock, first=None, kick=0.0):
 
 # Per-clock reads of the model's read deck
 
+def first_read(figures):
+    """The figures of the deck's read, named as bench.read_names names them."""
+    return {name.removeprefix("first_"): value for name, value in figures.items() if name.startswith("first_")}
+
+
 def test_reads_after_each_clock(tmp_path):
-    figures = run_deck(CLOCKS, tmp_path)
+    figures = first_read(run_deck(CLOCKS, tmp_path))
     for k in range(9):
         assert figures[f"read_{k}_mv"] == pytest.approx(4.0 - 1.5 * k, abs=0.01)
     assert figures["read_mv"] == pytest.approx(figures["read_8_mv"], abs=1e-9)
@@ -37,7 +42,7 @@ def test_reads_after_each_clock(tmp_path):
 
 
 def test_reads_other_sign(tmp_path):
-    figures = run_deck(CLOCKS, tmp_path, {"a": "-6m", "b": "2m", "kick": "3m"})
+    figures = first_read(run_deck(CLOCKS, tmp_path, {"a": "-6m", "b": "2m", "kick": "3m"}))
     assert figures["read_1_mv"] == pytest.approx(-4.0, abs=0.01)
     assert figures["read_8_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["decide_mv"] == pytest.approx(13.0, abs=0.01)

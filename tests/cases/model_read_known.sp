@@ -12,5 +12,10 @@ vcmpclk cmpclk 0 pwl(0 0 8.0u 0 8.002u 1.8)
 .csparam t_clock=0.5u
 .csparam n_clocks=8
 
+.control
+save v(outp) v(outn) v(cmpclk)
+run
+set read = first
+.endc
 .include ../../benches/model_read_measure.inc
 .end
