@@ -82,10 +82,14 @@ gave 123 mV against a threshold of 86.5 mV, and the mean offset (76 mV per fF at
 row `offset_systematic` holds the mean without mismatch. The ladder's wider string halves the tap
 error's sigma.
 
-A sample cost 38 to 66 s of CPU in that run, 49 s on average, the spread coming from the
-machine's load. Its reads run at 10 ns steps (against 5 ns the read moves by 0.02 to 0.04 mV,
-under 0.001 fF) and its hold run at 3 ns (against 1 ns its figures move by 0.5% or less, in a
-third of the time). The earlier CI runs, at 5 ns and without KLU, took 91 s on average.
+A sample runs four decks: the capacitors, the references, the hold run and both zero-difference
+reads, which share one ngspice run so that the netlist with its mismatch draws is expanded once
+and both baselines read the same devices. The reads run at 20 ns steps (against 10 ns the offsets
+of four samples moved by under 0.001 fF), the hold run at 3 ns (against 1 ns its figures move by
+0.5% or less) and each comparator trip run ends 14 ns after the clock's edge. A sample cost 41 to
+46 s of CPU in a four-sample run at ss (`signoff sim ... model_mismatch --samples 4`, four at a
+time), and 46 s on average in the clean-clone CI run of de71ca0. The same deck's CPU time on this
+machine varied by up to 1.7 times from hour to hour, so these costs hold for their runs only.
 
 Signoff runs a bench once for rows with the same samples and corners, so the rows `offset_0` and
 `offset_58` take `model_mismatch.offset_0_ff` and `offset_58_ff` over the same 100 samples, from
