@@ -39,12 +39,14 @@ ri1 i1_src inj1 1k
 ri0 i0_src inj0 1k
 vbist bist_src 0 0
 rbist bist_src bist_start 1k
+vpdown pd_src 0 0
+rpdown pd_src pd 1k
 
 * Array model
 .include $ROOT/benches/array_model.inc
 
-xdut clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start tx_a tx_b rx rxd
-+ code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail vdd vss rdo_channel
+xdut clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start pd tx_a tx_b rx rxd
++ code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail ready vdd vss rdo_channel
 
 * Parameters as nodes, for the control section. Cint is the 150 fF that the ladder's thresholds
 * assume, the kit's MIM at 8.5 um at this corner (spice/rdo_integrator.spice).

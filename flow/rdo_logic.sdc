@@ -28,7 +28,15 @@ set_load 0.05 $outputs
 set_input_delay -clock clk -max 100.0 $inputs
 set_input_delay -clock clk -min 5.0 $inputs
 
+# pd and rst_n act at once on the registers' asynchronous pins, and pd also reaches tx_en
+# through two gates, so their assertion works at any time and with the clock stopped. They are
+# still timed in the same window as the other inputs. That times their release against the
+# falling edge (recovery and removal at the synchronisers and at the flops they clear) and the
+# pd to tx_en path against the rising edge. Neither is declared false, because the host keeps
+# to the window anyway. A release outside it would cost at most a clock of wake-up.
+
 # Outputs are taken at the rising edge, where the phase generator gates phi2 with the enables and
 # the host reads the result. Both need 20 ns of set-up in front of the edge.
 set_output_delay -clock clk -max 20.0 $outputs
 set_output_delay -clock clk -min 0.0 $outputs
+# ready is among them, since the host reads it at the rising edge before it raises start

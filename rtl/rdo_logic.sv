@@ -1,7 +1,9 @@
 // Channel logic: the read sequencer and the production self-test, for d_cosim and the flow
 `timescale 1ns / 1ps
 
-module rdo_logic (
+module rdo_logic #(
+    parameter int WAKE_CLOCKS = 8
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -9,6 +11,7 @@ module rdo_logic (
     input  logic        test_en,
     input  logic [1:0]  inj,
     input  logic        bist_start,
+    input  logic        pd,
     input  logic        qh,
     input  logic        ql,
     output logic        rst_en,
@@ -26,10 +29,12 @@ module rdo_logic (
     output logic        busy,
     output logic        err,
     output logic        bist_done,
-    output logic        bist_fail
+    output logic        bist_fail,
+    output logic        ready
 );
 
   logic       reset_n;
+  logic       run_n;
   logic       seq_start;
   logic [3:0] seq_nint;
   logic       seq_test_en;
@@ -37,9 +42,10 @@ module rdo_logic (
   logic       seq_busy;
   logic       selftest_busy;
 
-  rdo_sequencer sequencer (
+  rdo_sequencer #(.WAKE_CLOCKS(WAKE_CLOCKS)) sequencer (
       .clk,
       .rst_n,
+      .pd,
       .start     (seq_start),
       .nint      (seq_nint),
       .test_en   (seq_test_en),
@@ -60,12 +66,16 @@ module rdo_logic (
       .valid,
       .busy      (seq_busy),
       .err,
-      .rst_sync_n(reset_n)
+      .ready,
+      .rst_sync_n(reset_n),
+      .run_sync_n(run_n)
   );
 
   rdo_selftest selftest (
       .clk,
       .rst_n      (reset_n),
+      .run_n,
+      .ready,
       .bist_start,
       .start,
       .nint,

@@ -1,12 +1,17 @@
 // Read sequencer of the readout channel. A start edge runs a double read: each read is one
 // reset clock, nint integration clocks and one decision clock, and the second read reverses
 // the TX polarity. The decision table turns the two raw comparator codes into ridge-first (10),
-// valley-first (01) or equal (00), and flags a raw 11 as an error.
+// valley-first (01) or equal (00), and flags a raw 11 as an error. pd stops a read at once and
+// holds the analog side at rest. After pd falls, ready rises WAKE_CLOCKS clocks later, and only
+// then is a start taken.
 `timescale 1ns / 1ps
 
-module rdo_sequencer (
+module rdo_sequencer #(
+    parameter int WAKE_CLOCKS = 8
+) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic        start,
     input  logic [3:0]  nint,
     input  logic        test_en,
@@ -27,8 +32,13 @@ module rdo_sequencer (
     output logic        valid,
     output logic        busy,
     output logic        err,
-    output logic        rst_sync_n
+    output logic        ready,
+    output logic        rst_sync_n,
+    output logic        run_sync_n
 );
+
+  if (WAKE_CLOCKS < 3 || WAKE_CLOCKS > 20)
+    $error("WAKE_CLOCKS must be 3 to 20");
 
   typedef enum logic [1:0] {IDLE, RESET, INTEGRATE, DECIDE} state_t;
 
@@ -51,18 +61,60 @@ module rdo_sequencer (
   assign reset_n    = reset_sync[1];
   assign rst_sync_n = reset_n;
 
+  // Power-down: asserted asynchronously, released on the second falling edge like reset.
+  // The sequence clears on run_n (reset or power-down), the results on reset_n alone, so the
+  // results hold through power-down.
+  logic [1:0] pd_sync;
+  logic [1:0] run_sync;
+  logic       asleep;
+  logic       run_n;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd) pd_sync <= 2'b11;
+    else    pd_sync <= {pd_sync[0], 1'b0};
+
+  wire run_clear_n = rst_n & ~pd;
+
+  always_ff @(negedge clk or negedge run_clear_n)
+    if (!run_clear_n) run_sync <= 2'b00;
+    else              run_sync <= {run_sync[0], 1'b1};
+
+  assign asleep     = pd_sync[1];
+  assign run_n      = run_sync[1];
+  assign run_sync_n = run_n;
+
+  // Wake count: ready rises on the WAKE_CLOCKS-th falling edge after pd falls. The count is held
+  // at zero up to the synchroniser's second edge, so it runs to WAKE_CLOCKS - 3 and ready takes
+  // one more. A reset loads it as finished rather than clearing it, so that a start 1 us after
+  // reset is still taken. A pd that falls while rst_n is low is therefore not counted out.
+  localparam logic [4:0] WAKE_LAST = 5'(WAKE_CLOCKS - 3);
+
+  logic [4:0] wake_count;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd)                           wake_count <= 5'd0;
+    else if (asleep)                  wake_count <= 5'd0;
+    else if (!reset_n)                wake_count <= WAKE_LAST;
+    else if (wake_count != WAKE_LAST) wake_count <= wake_count + 5'd1;
+
+  // reset_sync[0] holds ready low until the edge on which reset_n rises
+  always_ff @(negedge clk or negedge run_clear_n)
+    if (!run_clear_n) ready <= 1'b0;
+    else              ready <= reset_sync[0] & ~asleep & (wake_count == WAKE_LAST);
+
   // Start: one rising-edge flop, then the edge is taken on the falling edge.
-  // The detector resets to "seen high" so that a start held through reset starts nothing.
+  // The detector resets to "seen high", and is held there until ready, so that a start held
+  // through reset, power-down or the wake count starts nothing.
   logic start_r;
   logic start_seen;
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) start_r <= 1'b1;
-    else          start_r <= start;
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) start_r <= 1'b1;
+    else        start_r <= start | ~ready;
 
-  always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) start_seen <= 1'b1;
-    else          start_seen <= start_r;
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) start_seen <= 1'b1;
+    else        start_seen <= start_r;
 
   wire start_edge = start_r & ~start_seen;
 
@@ -84,47 +136,50 @@ module rdo_sequencer (
   end
 
   // State register on the falling edge, so the enables are steady through phi2
-  always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n) begin
       state  <= IDLE;
       second <= 1'b0;
       count  <= 5'd0;
       nint_q <= 4'd8;
       test_q <= 1'b0;
       inj_q  <= 2'b00;
-      code1  <= 2'b00;
-      code2  <= 2'b00;
-      code   <= 2'b00;
-      valid  <= 1'b0;
-      err    <= 1'b0;
     end else begin
       case (state)
-        IDLE: begin
+        IDLE:
           if (start_edge) begin
             nint_q <= nint;
             test_q <= test_en;
             inj_q  <= inj;
             second <= 1'b0;
-            valid  <= 1'b0;
-            err    <= 1'b0;
           end
-        end
         RESET: count <= 5'd1;
         INTEGRATE: if (count != count_last) count <= count + 5'd1;
-        DECIDE: begin
-          if (!second) begin
-            code1  <= {qh, ql};
-            second <= 1'b1;
-          end else begin
-            code2 <= {qh, ql};
-            code  <= decide(code1, {qh, ql});
-            err   <= (code1 == 2'b11) || ({qh, ql} == 2'b11);
-            valid <= 1'b1;
-          end
-        end
+        DECIDE: if (!second) second <= 1'b1;
         default: ;
       endcase
       state <= state_next;
+    end
+  end
+
+  // Results. run_n has already put the state in IDLE when pd is high, so they hold.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      code1 <= 2'b00;
+      code2 <= 2'b00;
+      code  <= 2'b00;
+      valid <= 1'b0;
+      err   <= 1'b0;
+    end else if (state == IDLE && start_edge) begin
+      valid <= 1'b0;
+      err   <= 1'b0;
+    end else if (state == DECIDE && !second) begin
+      code1 <= {qh, ql};
+    end else if (state == DECIDE) begin
+      code2 <= {qh, ql};
+      code  <= decide(code1, {qh, ql});
+      err   <= (code1 == 2'b11) || ({qh, ql} == 2'b11);
+      valid <= 1'b1;
     end
   end
 
@@ -135,8 +190,8 @@ module rdo_sequencer (
   endfunction
 
   // Enables come straight from flops, so the switch drivers never see a decoding glitch
-  always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n) begin
       rst_en <= 1'b1;
       int_en <= 1'b0;
       dec_en <= 1'b0;
@@ -149,7 +204,10 @@ module rdo_sequencer (
 
   assign busy    = (state != IDLE);
   assign pol     = second;
-  assign tx_en   = ~test_q;
+
+  // TX drivers run in every mode but power-down. pd_sync is unknown in a reset taken before the
+  // clock has run, so reset_n masks it there and pd alone holds the rows at rest.
+  assign tx_en   = ~pd & ~(asleep & reset_n);
   assign inj_rx  = test_q & inj_q[0];
   assign inj_rxd = test_q & inj_q[1];
 

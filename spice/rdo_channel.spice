@@ -10,27 +10,32 @@
 .model rdo_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 .model rdo_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rdo_logic.vvp"]
 
-.subckt rdo_channel clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start
-+ tx_a tx_b rx rxd code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail vdd vss
+.subckt rdo_channel clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start pd
++ tx_a tx_b rx rxd code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail ready
++ vdd vss
 
 * Logic: ports in the order of rdo_logic's declaration, buses most significant bit first
-alogic_in [clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start qh ql]
-+ [d_clk d_rst_n d_start d_nint3 d_nint2 d_nint1 d_nint0 d_test_en d_inj1 d_inj0 d_bist_start d_qh d_ql]
+alogic_in [clk rst_n start nint3 nint2 nint1 nint0 test_en inj1 inj0 bist_start pd qh ql]
++ [d_clk d_rst_n d_start d_nint3 d_nint2 d_nint1 d_nint0 d_test_en d_inj1 d_inj0 d_bist_start d_pd
++  d_qh d_ql]
 + rdo_logic_in
-alogic [d_clk d_rst_n d_start d_nint3 d_nint2 d_nint1 d_nint0 d_test_en d_inj1 d_inj0 d_bist_start d_qh d_ql]
+alogic [d_clk d_rst_n d_start d_nint3 d_nint2 d_nint1 d_nint0 d_test_en d_inj1 d_inj0 d_bist_start d_pd
++  d_qh d_ql]
 + [d_rst_en d_int_en d_dec_en d_pol d_tx_en d_inj_rx d_inj_rxd
 +  d_tsel16 d_tsel15 d_tsel14 d_tsel13 d_tsel12 d_tsel11 d_tsel10 d_tsel9
 +  d_tsel8 d_tsel7 d_tsel6 d_tsel5 d_tsel4 d_tsel3 d_tsel2 d_tsel1
-+  d_code1 d_code0 d_code11 d_code10 d_code21 d_code20 d_valid d_busy d_err d_bist_done d_bist_fail]
++  d_code1 d_code0 d_code11 d_code10 d_code21 d_code20 d_valid d_busy d_err d_bist_done d_bist_fail
++  d_ready]
 + rdo_logic
 alogic_out [d_rst_en d_int_en d_dec_en d_pol d_tx_en d_inj_rx d_inj_rxd
 +  d_tsel16 d_tsel15 d_tsel14 d_tsel13 d_tsel12 d_tsel11 d_tsel10 d_tsel9
 +  d_tsel8 d_tsel7 d_tsel6 d_tsel5 d_tsel4 d_tsel3 d_tsel2 d_tsel1
-+  d_code1 d_code0 d_code11 d_code10 d_code21 d_code20 d_valid d_busy d_err d_bist_done d_bist_fail]
++  d_code1 d_code0 d_code11 d_code10 d_code21 d_code20 d_valid d_busy d_err d_bist_done d_bist_fail
++  d_ready]
 + [rst_en int_en dec_en pol tx_en inj_rx inj_rxd
 +  tsel16 tsel15 tsel14 tsel13 tsel12 tsel11 tsel10 tsel9
 +  tsel8 tsel7 tsel6 tsel5 tsel4 tsel3 tsel2 tsel1
-+  code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail] rdo_logic_out
++  code1 code0 code11 code10 code21 code20 valid busy err bist_done bist_fail ready] rdo_logic_out
 
 * Analog blocks
 xana clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd

@@ -47,6 +47,14 @@ def read_clocks(n):
     return 2 * (n + 2)
 
 
+# Reset clocks seen by a stand-in that has not been powered down
+AWAKE = 10**9
+
+
+def wake_clocks(dut):
+    return int(dut.WAKE_CLOCKS.value)
+
+
 class Checks:
     """Counts every check of one test. Failed checks are logged and fail the test at its end."""
 
@@ -75,7 +83,11 @@ class Checks:
 class AnalogStandIn:
     """The analog blocks as the model sees them, read from the logic's pins at every rising edge.
     Outside the decision window both comparator outputs sit at 1, a code that a working channel
-    never gives, so a decision taken at the wrong time shows up as err."""
+    never gives, so a decision taken at the wrong time shows up as err.
+
+    pd switches the blocks off at once: the comparators sit at 1, the integrator loses its
+    charge, and after pd falls a read is right only if wake_clocks reset clocks come before its
+    own. A read that breaks this gives 11 and is logged as an anomaly."""
 
     def __init__(self, dut, channel, c_a_ff=0.0, c_b_ff=0.0):
         self.dut = dut
@@ -88,9 +100,23 @@ class AnalogStandIn:
         self.reads = []
         self.anomalies = []
         self.integrations = 0
+        self.wake_clocks = wake_clocks(dut)
+        self.reset_clocks = AWAKE
+        self.read_reset_clocks = AWAKE
+        self.clock = None
         dut.qh.value = 1
         dut.ql.value = 1
         cocotb.start_soon(self._run())
+        cocotb.start_soon(self._sleep())
+
+    async def _sleep(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.pd)
+            self.integrations = 0
+            self.reset_clocks = 0
+            dut.qh.value = 1
+            dut.ql.value = 1
 
     async def _run(self):
         dut = self.dut
@@ -100,15 +126,24 @@ class AnalogStandIn:
             dut.ql.value = 1
             pins = {name: level(getattr(dut, name)) for name in (
                 "rst_en", "int_en", "dec_en", "pol", "tx_en", "inj_rx", "inj_rxd", "tsel",
-                "busy", "valid", "bist_done", "bist_fail")}
+                "busy", "valid", "bist_done", "bist_fail", "ready", "pd")}
             pins["time_us"] = now_us()
             self.trace.append(pins)
             if any(value is None for value in pins.values()):
                 self.anomalies.append(f"unknown output at {pins['time_us']:.3f} us: {pins}")
                 continue
+            if pins["pd"]:
+                self.integrations = 0
+                self.reset_clocks = 0
+                if pins["int_en"] or pins["dec_en"] or pins["busy"]:
+                    self.anomalies.append(f"a read ran in power-down at {pins['time_us']:.3f} us")
+                continue
             if pins["rst_en"]:
                 self.integrations = 0
+                self.reset_clocks += 1
             if pins["int_en"]:
+                if self.integrations == 0:
+                    self.read_reset_clocks = self.reset_clocks
                 self.integrations += 1
             if pins["dec_en"]:
                 await self._decide(pins)
@@ -120,14 +155,22 @@ class AnalogStandIn:
             return
         tap = tsel.bit_length()
         index = len(self.reads)
-        if self.forced:
+        waking = self.read_reset_clocks < self.wake_clocks + 1 or self.integrations == 0
+        if self.integrations == 0:
+            self.anomalies.append(f"a decision with nothing integrated at {pins['time_us']:.3f} us")
+            qh, ql = 1, 1
+        elif waking:
+            self.anomalies.append(f"a read began {self.read_reset_clocks - 1} reset clocks after "
+                                  f"pd fell, decided at {pins['time_us']:.3f} us")
+            qh, ql = 1, 1
+        elif self.forced:
             qh, ql = self.forced.pop(0)
         else:
             qh, ql = self.channel.read(
                 self.c_a_ff, self.c_b_ff, integrations=self.integrations, tap=tap,
                 polarity=pins["pol"], tx_en=bool(pins["tx_en"]),
                 inj_rx=bool(pins["inj_rx"]), inj_rxd=bool(pins["inj_rxd"]))
-        if self.override is not None:
+        if self.override is not None and not waking:
             qh, ql = self.override(index, qh, ql)
         qh, ql = int(bool(qh)), int(bool(ql))
         self.reads.append({"integrations": self.integrations, "tap": tap, "pol": pins["pol"],
@@ -135,8 +178,9 @@ class AnalogStandIn:
                            "inj_rxd": pins["inj_rxd"], "code": 2 * qh + ql,
                            "time_us": pins["time_us"]})
         await Timer(COMPARATOR_DELAY_NS, unit="ns")
-        self.dut.qh.value = qh
-        self.dut.ql.value = ql
+        if level(self.dut.pd) == 0:
+            self.dut.qh.value = qh
+            self.dut.ql.value = ql
 
 
 async def start_bench(dut, channel=None, c_a_ff=0.0, c_b_ff=0.0, reset=True):
@@ -146,11 +190,14 @@ async def start_bench(dut, channel=None, c_a_ff=0.0, c_b_ff=0.0, reset=True):
     dut.test_en.value = 0
     dut.inj.value = 0
     dut.bist_start.value = 0
+    dut.pd.value = 0
     await Timer(1, unit="ns")
-    Clock(dut.clk, PERIOD_NS, unit="ns").start()
+    clock = Clock(dut.clk, PERIOD_NS, unit="ns")
+    clock.start()
     if channel is None:
         channel = model.Channel(load_params())
     standin = AnalogStandIn(dut, channel, c_a_ff, c_b_ff)
+    standin.clock = clock
     if reset:
         await release_reset(dut)
     return standin
@@ -256,8 +303,7 @@ def check_sequence(check, result, n, label, test_mode=False, inj=0):
     check(all(entry["pol"] == 0 for entry in busy[:half])
           and all(entry["pol"] == 1 for entry in busy[half:]),
           f"{label}: pol not 0 in read 1 and 1 in read 2")
-    check(all(entry["tx_en"] == int(not test_mode) for entry in busy),
-          f"{label}: tx_en not {int(not test_mode)} through the read")
+    check(all(entry["tx_en"] == 1 for entry in busy), f"{label}: tx_en not 1 through the read")
     inj_rx = int(test_mode and bool(inj & 1))
     inj_rxd = int(test_mode and bool(inj & 2))
     check(all(entry["inj_rx"] == inj_rx and entry["inj_rxd"] == inj_rxd for entry in busy),
@@ -459,9 +505,10 @@ async def reset_mid_read(dut):
     await Timer(1, unit="ns")
     idle = {"busy": 0, "valid": 0, "rst_en": 1, "int_en": 0, "dec_en": 0, "pol": 0,
             "tx_en": 1, "inj_rx": 0, "inj_rxd": 0, "code": 0, "code1": 0, "code2": 0, "err": 0,
-            "tsel": 1 << 7, "bist_done": 0, "bist_fail": 0}
+            "tsel": 1 << 7, "bist_done": 0, "bist_fail": 0, "ready": 0}
     seen = {name: level(getattr(dut, name)) for name in idle}
     check(seen == idle, f"outputs in reset {seen}")
+    idle["ready"] = 1
 
     # Release close to a falling edge, either side of it
     for offset_ns in (-1, 0, 1):
@@ -544,7 +591,7 @@ async def selftest(dut, standin, check, label):
     reads = standin.reads[reads_from:]
     counts = [(entry["integrations"], entry["tap"]) for entry in reads]
     check(counts == [(8, 8)] * 8, f"{label}: integrations and taps {counts}, not 8")
-    check([entry["tx_en"] for entry in reads] == [0] * 8, f"{label}: TX not at rest")
+    check([entry["tx_en"] for entry in reads] == [1] * 8, f"{label}: TX drivers off")
     injections = [(entry["inj_rx"], entry["inj_rxd"]) for entry in reads]
     wanted = [(0, 0)] * 2 + [(1, 0)] * 2 + [(0, 1)] * 2 + [(1, 1)] * 2
     check(injections == wanted, f"{label}: injection pattern {injections}")
@@ -567,7 +614,7 @@ async def outside_pins_pass(dut, standin, check, label):
 @cocotb.test()
 async def selftest_healthy(dut):
     check = Checks(dut, "selftest_healthy")
-    standin = await start_bench(dut, c_a_ff=60.0, c_b_ff=58.0)
+    standin = await start_bench(dut)
     dut.nint.value = 3
     dut.test_en.value = 0
     dut.inj.value = 2
@@ -708,5 +755,340 @@ async def selftest_reset(dut):
     await outside_pins_pass(dut, standin, check, "read after reset mid-self-test")
     fail = await selftest(dut, standin, check, "self-test after reset")
     check(fail == 0, f"self-test after reset: bist_fail {fail}")
+    check_clean(check, standin)
+    check.close()
+
+
+# Power-down
+
+AT_REST = {"busy": 0, "ready": 0, "rst_en": 1, "int_en": 0, "dec_en": 0, "pol": 0, "tx_en": 0,
+           "inj_rx": 0, "inj_rxd": 0}
+RESULTS = ("code", "code1", "code2", "valid", "err", "bist_done", "bist_fail")
+
+# Where pd is released: the edge to wait for and the time after it, in ns
+RELEASE_PHASES = {
+    "1 ns before a falling edge": (RisingEdge, PERIOD_NS // 2 - 1),
+    "1 ns after a falling edge": (FallingEdge, 1),
+    "mid low phase": (FallingEdge, PERIOD_NS // 4),
+    "1 ns before a rising edge": (FallingEdge, PERIOD_NS // 2 - 1),
+    "1 ns after a rising edge": (RisingEdge, 1),
+    "mid high phase": (RisingEdge, PERIOD_NS // 4),
+}
+
+# What the host does with start and bist_start between pd's release and ready
+EARLY_PINS = ("start pulse", "bist_start pulse", "start held across ready",
+              "bist_start held across ready")
+
+
+def pins_of(dut, names):
+    return {name: level(getattr(dut, name)) for name in names}
+
+
+def check_at_rest(check, dut, label):
+    seen = pins_of(dut, AT_REST)
+    check(seen == AT_REST, f"{label}: outputs in power-down {seen}")
+    check(level(dut.tsel) == 1 << 7, f"{label}: tsel {level(dut.tsel)} in power-down")
+
+
+async def power_down(dut, check, label, hold_clocks=3):
+    """Raise pd now and hold it, with start and bist_start pulsed meanwhile. Checks that the
+    outputs go to rest at once and stay there, and that the results hold. Returns the results
+    as they stood when pd rose."""
+    held = pins_of(dut, RESULTS)
+    dut.pd.value = 1
+    await Timer(1, unit="ns")
+    check_at_rest(check, dut, label)
+    check(pins_of(dut, RESULTS) == held, f"{label}: results changed as pd rose")
+
+    for pin in ("start", "bist_start"):
+        await RisingEdge(dut.clk)
+        await Timer(10, unit="ns")
+        getattr(dut, pin).value = 1
+        await clocks(dut, 1)
+        await Timer(10, unit="ns")
+        getattr(dut, pin).value = 0
+    await clocks(dut, max(0, hold_clocks - 2))
+    await Timer(1, unit="ns")
+    check_at_rest(check, dut, f"{label}, after {hold_clocks} clocks")
+    check(pins_of(dut, RESULTS) == held, f"{label}: results changed in power-down")
+    return held
+
+
+async def wake(dut, check, label, phase, early=None):
+    """Release pd at the given phase of the clock. Checks that ready rises on exactly the
+    WAKE_CLOCKS-th falling edge after the release, and that the early pin, raised before ready,
+    starts nothing."""
+    count = wake_clocks(dut)
+    edge, offset_ns = RELEASE_PHASES[phase]
+    await edge(dut.clk)
+    await Timer(offset_ns, unit="ns")
+    ready_task = cocotb.start_soon(wait_rise(dut.ready, (count + 3) * PERIOD_NS / 1000))
+    dut.pd.value = 0
+    await Timer(0.5, unit="ns")
+    check(level(dut.ready) == 0 and level(dut.busy) == 0,
+          f"{label}: ready {level(dut.ready)}, busy {level(dut.busy)} just after pd fell")
+
+    falls = []
+    for index in range(count):
+        await FallingEdge(dut.clk)
+        falls.append(now_us())
+        if early is not None and index == count - 3:
+            pin = getattr(dut, early.split()[0])
+            cocotb.start_soon(raise_early(dut, pin, "held" in early))
+    t_ready = await ready_task
+    if check(t_ready is not None, f"{label}: ready never rose"):
+        check(abs(t_ready - falls[-1]) < 1e-6,
+              f"{label}: ready at {t_ready:.4f} us, not on falling edge {count} after pd fell "
+              f"({falls[-1]:.4f} us)")
+    check(await stays_idle(dut, 3), f"{label}: {early} before ready began a read or self-test")
+    for pin in ("start", "bist_start"):
+        getattr(dut, pin).value = 0
+    await clocks(dut, 2)
+
+
+async def raise_early(dut, pin, hold):
+    """Raise a pin 10 ns after the last rising edge before ready, then lower it a clock after
+    ready unless it is to be held."""
+    await RisingEdge(dut.clk)
+    await RisingEdge(dut.clk)
+    await Timer(10, unit="ns")
+    pin.value = 1
+    if not hold:
+        await clocks(dut, 2)
+        pin.value = 0
+
+
+def pair(case):
+    return [(2.0, 0.0, RIDGE), (0.0, 2.0, VALLEY)][case % 2]
+
+
+@cocotb.test()
+async def power_down_read(dut):
+    """pd raised in idle and in every clock of a double read, on both halves of the clock, and
+    released at each phase of the clock; the read after wake-up must be whole and right."""
+    check = Checks(dut, "power_down_read")
+    standin = await start_bench(dut)
+    await read(dut, standin, check, label="read before")
+    n = 8
+    case = 0
+    for clock_index in range(-1, read_clocks(n) + 3):
+        for half in ("after a rising edge", "after a falling edge"):
+            for phase in RELEASE_PHASES:
+                standin.c_a_ff, standin.c_b_ff, want = pair(case)
+                early = EARLY_PINS[case % len(EARLY_PINS)]
+                label = (f"pd in clock {clock_index} of the read, 10 ns {half}, released {phase}, "
+                         f"{early}")
+                if clock_index >= 0:
+                    await pulse_start(dut)
+                    await clocks(dut, clock_index)
+                else:
+                    await RisingEdge(dut.clk)
+                if half == "after a falling edge":
+                    await FallingEdge(dut.clk)
+                await Timer(10, unit="ns")
+                running = level(dut.busy) == 1
+                await power_down(dut, check, label)
+                if running:
+                    check(level(dut.valid) == 0 and level(dut.err) == 0,
+                          f"{label}: valid {level(dut.valid)}, err {level(dut.err)} for the cut read")
+                await wake(dut, check, label, phase, early)
+                result = await read(dut, standin, check, label=f"{label}: read after wake-up")
+                if result["t_valid"] is not None:
+                    check_sequence(check, result, n, f"{label}: read after wake-up")
+                    check(result["code"] == want, f"{label}: read after wake-up gave "
+                          f"{result['code']}, pair must read {want}")
+                case += 1
+    check_clean(check, standin)
+    check.figures["cases"] = case
+    check.close()
+
+
+@cocotb.test()
+async def power_down_selftest(dut):
+    """pd raised in every clock of a self-test, so in each of its states and each of the
+    sequencer's, and the self-test after wake-up must be whole and pass."""
+    check = Checks(dut, "power_down_selftest")
+    standin = await start_bench(dut)
+    fail = await selftest(dut, standin, check, "self-test before")
+    check(fail == 0, f"self-test before: bist_fail {fail}")
+    states = set()
+    case = 0
+    for clock_index in range(0, 93):
+        for half in ("after a rising edge", "after a falling edge"):
+            phase = list(RELEASE_PHASES)[case % len(RELEASE_PHASES)]
+            early = EARLY_PINS[case % len(EARLY_PINS)]
+            label = (f"pd in clock {clock_index} of a self-test, 10 ns {half}, released {phase}, "
+                     f"{early}")
+            await pulse_start(dut, pin="bist_start")
+            await clocks(dut, clock_index)
+            if half == "after a falling edge":
+                await FallingEdge(dut.clk)
+            await Timer(10, unit="ns")
+            running = level(dut.selftest.busy) == 1
+            if running:
+                states.add((int(dut.selftest.state.value), int(dut.sequencer.state.value)))
+            await power_down(dut, check, label)
+            if running:
+                check(level(dut.bist_done) == 0 and level(dut.bist_fail) == 0,
+                      f"{label}: bist_done {level(dut.bist_done)}, bist_fail "
+                      f"{level(dut.bist_fail)} for the cut self-test")
+            await wake(dut, check, label, phase, early)
+            fail = await selftest(dut, standin, check, f"{label}: self-test after wake-up")
+            check(fail == 0, f"{label}: self-test after wake-up: bist_fail {fail}")
+            await clocks(dut, 2)
+            case += 1
+
+    # SETUP, FIRE, and WAIT with the sequencer in each of its states
+    wanted = {(1, 0), (2, 0), (3, 0), (3, 1), (3, 2), (3, 3)}
+    check(wanted <= states, f"states covered {sorted(states)}, short of {sorted(wanted - states)}")
+    check_clean(check, standin)
+    check.figures["cases"] = case
+    check.close()
+
+
+@cocotb.test()
+async def power_down_results(dut):
+    """Results of a finished read and self-test hold through power-down, and a start held high
+    through power-down and ready starts nothing."""
+    check = Checks(dut, "power_down_results")
+    standin = await start_bench(dut)
+    fail = await selftest(dut, standin, check, "self-test before")
+    check(fail == 0, f"self-test before: bist_fail {fail}")
+    await clocks(dut, 2)
+    standin.c_b_ff = 2.0
+    result = await read(dut, standin, check, label="read before")
+    check(result.get("code") == VALLEY, "read before: the pair must read valley-first")
+    await clocks(dut, 2)
+    held = await power_down(dut, check, "power-down after a read and a self-test", hold_clocks=30)
+    check(held["valid"] == 1 and held["code"] == VALLEY and held["bist_done"] == 1,
+          f"results before power-down {held}")
+
+    dut.start.value = 1
+    dut.bist_start.value = 1
+    await FallingEdge(dut.clk)
+    await Timer(PERIOD_NS // 4, unit="ns")
+    dut.pd.value = 0
+    check(await wait_rise(dut.ready, 10) is not None, "no ready after power-down")
+    check(await stays_idle(dut, 10), "start and bist_start held through power-down began a run")
+    check(pins_of(dut, RESULTS) == held, "results changed at wake-up")
+    dut.start.value = 0
+    dut.bist_start.value = 0
+    await clocks(dut, 2)
+    standin.c_a_ff, standin.c_b_ff = 2.0, 0.0
+    result = await read(dut, standin, check, label="read after wake-up")
+    check(result.get("code") == RIDGE, "read after wake-up: the pair must read ridge-first")
+    check(level(dut.bist_done) == 1 and level(dut.bist_fail) == 0,
+          "self-test verdict lost over power-down and a read")
+    check_clean(check, standin)
+    check.close()
+
+
+@cocotb.test()
+async def power_down_clock_stopped(dut):
+    """pd raised with the clock running and with it stopped, and released while it is stopped:
+    the logic rests without a clock and counts the wake-up from the clock's restart."""
+    check = Checks(dut, "power_down_clock_stopped")
+    standin = await start_bench(dut, c_a_ff=2.0)
+    count = wake_clocks(dut)
+    for stopped_first in (False, True):
+        label = "clock stopped, then pd" if stopped_first else "pd, then clock stopped"
+        await pulse_start(dut)
+        await clocks(dut, 7)
+        await FallingEdge(dut.clk)
+        await Timer(100, unit="ns")
+        if stopped_first:
+            standin.clock.stop()
+            await Timer(2000, unit="ns")
+            dut.pd.value = 1
+            await Timer(1, unit="ns")
+            check_at_rest(check, dut, label)
+        else:
+            dut.pd.value = 1
+            await Timer(1, unit="ns")
+            check_at_rest(check, dut, label)
+            standin.clock.stop()
+        check(level(dut.valid) == 0, f"{label}: valid for the cut read")
+        await Timer(20000, unit="ns")
+        check_at_rest(check, dut, f"{label}, 20 us later")
+        dut.pd.value = 0
+        await Timer(5000, unit="ns")
+        check(level(dut.ready) == 0 and level(dut.busy) == 0 and level(dut.tx_en) == 0,
+              f"{label}: outputs changed with pd released and no clock")
+
+        # The clock restarts low, so its first edge is a rising one
+        ready_task = cocotb.start_soon(wait_rise(dut.ready, (count + 3) * PERIOD_NS / 1000))
+        standin.clock.start(start_high=False)
+        falls = []
+        for _ in range(count):
+            await FallingEdge(dut.clk)
+            falls.append(now_us())
+        t_ready = await ready_task
+        check(t_ready is not None and abs(t_ready - falls[-1]) < 1e-6,
+              f"{label}: ready at {t_ready}, not on falling edge {count} of the restarted clock")
+        await clocks(dut, 2)
+        result = await read(dut, standin, check, label=f"{label}: read after wake-up")
+        if result["t_valid"] is not None:
+            check_sequence(check, result, 8, f"{label}: read after wake-up")
+            check(result["code"] == RIDGE, f"{label}: read after wake-up: code {result['code']}")
+        await clocks(dut, 2)
+    check_clean(check, standin)
+    check.close()
+
+
+@cocotb.test()
+async def power_down_in_reset(dut):
+    """pd with rst_n: power-down holds the TX drivers off in reset too. pd held through reset's
+    release keeps the channel asleep, and a pd released during reset is taken as awake when the
+    reset is released."""
+    check = Checks(dut, "power_down_in_reset")
+    standin = await start_bench(dut, c_a_ff=0.0, c_b_ff=2.0)
+    count = wake_clocks(dut)
+
+    # Reset with pd, then reset released with pd still high
+    await RisingEdge(dut.clk)
+    await Timer(10, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    check(level(dut.tx_en) == 1 and level(dut.ready) == 0, "reset: tx_en high, ready low")
+    dut.pd.value = 1
+    await Timer(1, unit="ns")
+    check_at_rest(check, dut, "reset with pd")
+    await clocks(dut, 3)
+    await Timer(10, unit="ns")
+    dut.rst_n.value = 1
+    await clocks(dut, 6)
+    await Timer(1, unit="ns")
+    check_at_rest(check, dut, "reset released with pd high")
+    await wake(dut, check, "pd released after reset", "mid high phase")
+    result = await read(dut, standin, check, label="read after pd released after reset")
+    check(result.get("code") == VALLEY, "read after pd released after reset: code")
+
+    # pd released in reset, and the reset held for the wake-up after it
+    await clocks(dut, 2)
+    await Timer(10, unit="ns")
+    dut.pd.value = 1
+    dut.rst_n.value = 0
+    await clocks(dut, 3)
+    await Timer(10, unit="ns")
+    dut.pd.value = 0
+    await Timer(1, unit="ns")
+    check(level(dut.tx_en) == 1 and level(dut.ready) == 0,
+          "pd released in reset: tx_en high, ready low")
+    await clocks(dut, count)
+    ready_task = cocotb.start_soon(wait_rise(dut.ready, 2))
+    dut.rst_n.value = 1
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    t_second = now_us()
+    t_ready = await ready_task
+    check(t_ready is not None and abs(t_ready - t_second) < 1e-6,
+          f"pd released in reset: ready at {t_ready}, not with reset's release at {t_second:.4f}")
+    check(standin.reset_clocks >= count + 1, "pd released in reset: too few reset clocks for the "
+          "wake-up before ready")
+    await clocks(dut, 1)
+    result = await read(dut, standin, check, label="read after pd released in reset")
+    if result["t_valid"] is not None:
+        check_sequence(check, result, 8, "read after pd released in reset")
+        check(result["code"] == VALLEY, "read after pd released in reset: code")
     check_clean(check, standin)
     check.close()
