@@ -126,7 +126,11 @@ RTL built at 3 and at 20.
 The classify smoke run also takes the project rows' test-mode points at the same pairs, and
 `inject_classify` misses there (6 of 8 wrong). That is the TX rows stepping in test mode, not
 `pd`: with a 2 fF difference under the pair, `inj` = 01 reads 362 mV where the finger and the
-injection add and 0.7 mV where they cancel. The row itself runs with no finger.
+injection add and 0.7 mV where they cancel. The row itself runs with no finger, and its
+`inj` = 01 point (`signoff sim signoff/readout.toml classify --corner tt --at base_ff=0
+--at delta_ff=0 --at test=1 --at inj=1`) reads ridge-first with the TX rows stepping, at
+183.0 and -183.3 mV, as does its N = 4 point. The N = 1 and 15 points of that run were stopped
+before they finished.
 
 The flow's power report at tt (1.8 V, 25 C, routed logic) gives 1.56 nW of leakage, 0.86 nA at
 1.8 V, out of 9.94 uW in all. That leakage is what the logic draws in power-down with the clock
