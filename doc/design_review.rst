@@ -37,7 +37,8 @@ channel added the R6 cases.
        2 fF pair reads equal.
      - serious
      - TX lines and injection plates step at phi2's rising edge and return at phi1's rising
-       edge, when the lines are back on VCM (``stp`` latch in ``rdo_txdrive``).
+       edge, when the lines are back on VCM (step latch in ``rdo_txdrive``, which the plates follow
+       through the TX pins).
      - ``classify`` at 58 fF on every corner; ``classify.sp`` prints ``offset_ff`` (half sum of
        both reads, in fF) on both baselines.
    * - DR-03

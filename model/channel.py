@@ -7,15 +7,21 @@ from .charge import FEMTO
 class Channel:
     """One channel at the corner of its parameters, healthy or with a planted failure."""
 
-    def __init__(self, params, *, rx_inject_open=False, rxd_inject_open=False, stuck_h=None, stuck_l=None):
+    def __init__(self, params, *, rx_inject_open=False, rxd_inject_open=False, stuck_h=None, stuck_l=None,
+                 tx_a_fault=None, tx_b_fault=None):
         for name, value in (("stuck_h", stuck_h), ("stuck_l", stuck_l)):
             if value not in (None, 0, 1):
                 raise ValueError(f"{name} must be None, 0 or 1")
+        for name, value in (("tx_a_fault", tx_a_fault), ("tx_b_fault", tx_b_fault)):
+            if value not in charge.TX_FAULTS:
+                raise ValueError(f"{name} must be one of {charge.TX_FAULTS}")
         self.params = params
         self.rx_inject_open = rx_inject_open
         self.rxd_inject_open = rxd_inject_open
         self.stuck_h = stuck_h
         self.stuck_l = stuck_l
+        self.tx_a_fault = tx_a_fault
+        self.tx_b_fault = tx_b_fault
 
     def output(self, c_a_ff, c_b_ff, *, integrations, polarity, tx_en=True, inj_rx=False, inj_rxd=False,
                cp_ff=121.0, offset_ff=0.0, cd_ff=121.0):
@@ -31,9 +37,13 @@ class Channel:
         c_inject_rx = 0.0 if self.rx_inject_open else p.c_inject
         c_inject_rxd = 0.0 if self.rxd_inject_open else p.c_inject
 
-        q_rx = charge.tx_charge(c_a, c_b, p.vdd, polarity, tx_en)
-        q_rx += charge.inject_charge(p.c_inject, p.v_inject, polarity, inj_rx, not self.rx_inject_open)
-        q_rxd = charge.inject_charge(p.c_inject, p.v_inject, polarity, inj_rxd, not self.rxd_inject_open)
+        step_a = charge.row_step("a", p.vdd, polarity, tx_en, self.tx_a_fault)
+        step_b = charge.row_step("b", p.vdd, polarity, tx_en, self.tx_b_fault)
+
+        # the plates take their timing from the TX pins, so a TX fault moves them too
+        q_rx = charge.tx_charge(c_a, c_b, step_a, step_b)
+        q_rx += charge.inject_charge(p.c_inject, p.v_inject, step_a, p.vdd, inj_rx, not self.rx_inject_open)
+        q_rxd = charge.inject_charge(p.c_inject, p.v_inject, -step_b, p.vdd, inj_rxd, not self.rxd_inject_open)
         c_line = charge.line_capacitance(cp_ff * FEMTO, c_a, c_b, c_inject_rx, p.c_rx_switch)
         c_dummy = charge.line_capacitance(cd_ff * FEMTO, 0.0, 0.0, c_inject_rxd, p.c_rx_switch)
 

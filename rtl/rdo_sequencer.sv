@@ -149,7 +149,7 @@ module rdo_sequencer (
 
   assign busy    = (state != IDLE);
   assign pol     = second;
-  assign tx_en   = ~test_q;
+  assign tx_en   = 1'b1;
   assign inj_rx  = test_q & inj_q[0];
   assign inj_rxd = test_q & inj_q[1];
 

@@ -51,8 +51,8 @@ xladder tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel
 
 * Clocking and row drive
 xphase clk int_en rst_en dec_en p1 p1b p2 p2b c1 c1b c2 c2b rst rstb cmpclk vdd vss rdo_phasegen
-xtx p2 p1 pol tx_en tx_a tx_b stp vdd vss rdo_txdrive
-xinject rx rxd stp pol inj_rx inj_rxd vinjl vinjh vdd vss rdo_inject
+xtx p2 p1 pol tx_en tx_a tx_b vdd vss rdo_txdrive
+xinject rx rxd tx_a tx_b inj_rx inj_rxd vinjl vinjh vdd vss rdo_inject
 
 * Integrator core
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator
@@ -82,7 +82,8 @@ cw_c2b c2b vss {cw_phasegen}
 cw_rst rst vss {cw_phasegen}
 cw_rstb rstb vss {cw_phasegen}
 cw_cmpclk cmpclk vss {cw_phasegen}
-cw_stp stp vss {cw_txdrive}
+cw_tx_a tx_a vss {cw_txdrive}
+cw_tx_b tx_b vss {cw_txdrive}
 cw_rx rx vss {cw_inject}
 cw_rxd rxd vss {cw_inject}
 cw_pol pol vss {cw_logic}

@@ -120,17 +120,72 @@ def test_small_offset_keeps_the_class_and_large_one_turns_it_equal():
     assert channel.double_read(60, 58, offset_ff=1.5)[0] == 0b00
 
 
+def selftest_codes(channel, c_a_ff=0.0, c_b_ff=0.0):
+    """Code of each injection pattern (inj1 inj0) in test mode, as the self-test reads them."""
+    codes = {}
+    for inj in range(4):
+        codes[inj] = channel.double_read(c_a_ff, c_b_ff, inj_rx=bool(inj & 1), inj_rxd=bool(inj & 2))[0]
+    return codes
+
+
 def test_injection_codes():
-    channel = Channel(ideal_params())
-    reads = {}
-    for inj_rx, inj_rxd in itertools.product((False, True), repeat=2):
-        reads[(inj_rx, inj_rxd)] = channel.double_read(0, 0, tx_en=False, inj_rx=inj_rx, inj_rxd=inj_rxd)[0]
-    assert reads == {(False, False): 0b00, (True, False): 0b10, (False, True): 0b01, (True, True): 0b00}
+    assert selftest_codes(Channel(ideal_params())) == {0b00: 0b00, 0b01: 0b10, 0b10: 0b01, 0b11: 0b00}
 
 
 def test_open_injection_path_reads_equal():
     channel = Channel(ideal_params(), rx_inject_open=True)
-    assert channel.double_read(0, 0, tx_en=False, inj_rx=True)[0] == 0b00
+    assert channel.double_read(0, 0, inj_rx=True)[0] == 0b00
+
+
+def test_plates_follow_their_tx_output():
+    # 9.2 fF stepped by 2 fF VDD / 9.2 fF: the 0.1728 V of a 2 fF pair, plate B on the dummy line
+    channel = Channel(ideal_params())
+    assert channel.output(0, 0, integrations=8, polarity=0, inj_rx=True) == pytest.approx(0.1728, rel=1e-9)
+    assert channel.output(0, 0, integrations=8, polarity=1, inj_rx=True) == pytest.approx(-0.1728, rel=1e-9)
+    assert channel.output(0, 0, integrations=8, polarity=0, inj_rxd=True) == pytest.approx(-0.1728, rel=1e-9)
+    assert channel.output(0, 0, integrations=8, polarity=1, inj_rxd=True) == pytest.approx(0.1728, rel=1e-9)
+
+
+def test_rows_at_rest_move_no_plate():
+    channel = Channel(ideal_params())
+    assert channel.output(0, 0, integrations=8, polarity=0, tx_en=False, inj_rx=True, inj_rxd=True) == 0.0
+    assert channel.double_read(60, 58, tx_en=False, inj_rx=True)[0] == 0b00
+
+
+@pytest.mark.parametrize("fault, codes", [
+    ({"tx_a_fault": "stuck"}, {0b00: 0b00, 0b01: 0b00, 0b10: 0b01, 0b11: 0b01}),
+    ({"tx_a_fault": "inverted"}, {0b00: 0b00, 0b01: 0b01, 0b10: 0b01, 0b11: 0b01}),
+    ({"tx_b_fault": "stuck"}, {0b00: 0b00, 0b01: 0b10, 0b10: 0b00, 0b11: 0b10}),
+    ({"tx_b_fault": "inverted"}, {0b00: 0b00, 0b01: 0b10, 0b10: 0b10, 0b11: 0b10}),
+])
+def test_tx_fault_moves_its_plate(fault, codes):
+    assert selftest_codes(Channel(ideal_params(), **fault)) == codes
+
+
+@pytest.mark.parametrize("fault, step", [("stuck", 0.0), ("inverted", -1.0)])
+def test_tx_fault_on_the_plates_output(fault, step):
+    healthy = Channel(ideal_params())
+    for output, plate in (("tx_a_fault", "inj_rx"), ("tx_b_fault", "inj_rxd")):
+        channel = Channel(ideal_params(), **{output: fault})
+        for polarity in (0, 1):
+            want = step * healthy.output(0, 0, integrations=8, polarity=polarity, **{plate: True})
+            got = channel.output(0, 0, integrations=8, polarity=polarity, **{plate: True})
+            assert got == pytest.approx(want, abs=1e-12)
+
+
+def test_tx_a_stuck_reads_valley_on_the_baseline():
+    # row B alone steps 58 fF into the line
+    channel = Channel(ideal_params(), tx_a_fault="stuck")
+    assert channel.output(58, 58, integrations=1, polarity=0) == pytest.approx(-1.62 * 58 / 150, rel=1e-9)
+    for delta in (-2, 0, 2):
+        assert channel.double_read(58 + max(delta, 0), 58 + max(-delta, 0))[0] == 0b01
+
+
+def test_tx_fault_is_checked():
+    with pytest.raises(ValueError):
+        Channel(ideal_params(), tx_a_fault="open")
+    with pytest.raises(ValueError):
+        Channel(ideal_params(), tx_b_fault=True)
 
 
 def test_stuck_comparator():
@@ -148,10 +203,25 @@ def test_tap_sets_the_threshold():
     assert channel.read(60, 58, integrations=8, tap=16, polarity=0) == (0, 0)
 
 
+def test_row_steps():
+    assert charge.row_step("a", 1.8, 0) == 1.8
+    assert charge.row_step("b", 1.8, 0) == -1.8
+    assert charge.row_step("a", 1.8, 1) == -1.8
+    assert charge.row_step("b", 1.8, 1) == 1.8
+    assert charge.row_step("a", 1.8, 0, tx_en=False) == 0.0
+    assert charge.row_step("b", 1.8, 1, fault="stuck") == 0.0
+    assert charge.row_step("a", 1.8, 0, fault="inverted") == -1.8
+    assert charge.row_step("b", 1.8, 0, fault="inverted") == 1.8
+    for bad in ({"row": "c"}, {"polarity": 2}, {"fault": "open"}):
+        arguments = {"row": "a", "vdd": 1.8, "polarity": 0, **bad}
+        with pytest.raises(ValueError):
+            charge.row_step(**arguments)
+
+
 def test_tx_charge_signs():
-    assert charge.tx_charge(3e-15, 1e-15, 1.8, 0) == pytest.approx(3.6e-15)
-    assert charge.tx_charge(3e-15, 1e-15, 1.8, 1) == pytest.approx(-3.6e-15)
-    assert charge.tx_charge(3e-15, 1e-15, 1.8, 0, tx_en=False) == 0.0
+    assert charge.tx_charge(3e-15, 1e-15, 1.8, -1.8) == pytest.approx(3.6e-15)
+    assert charge.tx_charge(3e-15, 1e-15, -1.8, 1.8) == pytest.approx(-3.6e-15)
+    assert charge.tx_charge(3e-15, 1e-15, 0.0, -1.8) == pytest.approx(-1.8e-15)
 
 
 def test_params_are_frozen():

@@ -6,15 +6,15 @@ S {}
 E {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=rx}
 C {devices/iopin.sym} -400 30 0 0 {name=p2 lab=rxd}
-C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=stp}
-C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=pol}
+C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=tx_a}
+C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=tx_b}
 C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=inj_rx}
 C {devices/ipin.sym} -400 150 0 0 {name=p6 lab=inj_rxd}
 C {devices/ipin.sym} -400 180 0 0 {name=p7 lab=vinjl}
 C {devices/ipin.sym} -400 210 0 0 {name=p8 lab=vinjh}
 C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 270 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MISp L=0.15 W=0.84
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTAp L=0.15 W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,11 +26,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=stpb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=stp}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=txan}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=tx_a}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MISn L=0.15 W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MTAn L=0.15 W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -42,12 +42,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=stpb}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=stp}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=txan}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=tx_a}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {input buffers: minimum, logic only} 60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MIPp L=0.15 W=0.84
+T {sense inverters: minimum, 1.6 fF on each 0.5 pF row} 60 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MTBp L=0.15 W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -59,11 +59,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 30 0 1 {name=l9 sig_type=std_logic lab=polb}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=pol}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l9 sig_type=std_logic lab=txbn}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=tx_b}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MIPn L=0.15 W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MTBn L=0.15 W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -75,11 +75,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 70 0 1 {name=l13 sig_type=std_logic lab=polb}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l14 sig_type=std_logic lab=pol}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l13 sig_type=std_logic lab=txbn}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l14 sig_type=std_logic lab=tx_b}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MIQp L=0.15 W=0.84
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MTCp L=0.15 W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,11 +91,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 30 0 1 {name=l17 sig_type=std_logic lab=polt}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=polb}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l17 sig_type=std_logic lab=txbp}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=txbn}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MIQn L=0.15 W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MTCn L=0.15 W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,10 +107,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 70 0 1 {name=l21 sig_type=std_logic lab=polt}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l22 sig_type=std_logic lab=polb}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l21 sig_type=std_logic lab=txbp}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l22 sig_type=std_logic lab=txbn}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {restores tx_b's sense: minimum} 660 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MIAp L=0.15 W=0.84
 nf=1
 mult=1
@@ -143,6 +144,7 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l29 sig_type=std_logic lab=injab}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l30 sig_type=std_logic lab=inj_rx}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {input buffers: minimum, logic only} 960 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MIBp L=0.15 W=0.84
 nf=1
 mult=1
@@ -188,7 +190,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 530 0 1 {name=l41 sig_type=std_logic lab=nora}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l42 sig_type=std_logic lab=stpb}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l42 sig_type=std_logic lab=txan}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {NOR: minimum} 60 540 0 0 0.2 0.2 {}
@@ -221,7 +223,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 470 0 1 {name=l49 sig_type=std_logic lab=stepa}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l50 sig_type=std_logic lab=stpb}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l50 sig_type=std_logic lab=txan}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MNaN2 L=0.15 W=0.42
@@ -240,103 +242,6 @@ C {devices/lab_pin.sym} 920 470 0 1 {name=l53 sig_type=std_logic lab=stepa}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l54 sig_type=std_logic lab=injab}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MSap L=0.15 W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 530 0 1 {name=l57 sig_type=std_logic lab=stepba}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 sig_type=std_logic lab=stepa}
-C {devices/lab_pin.sym} 1220 470 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 500 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MSan L=0.15 W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 sig_type=std_logic lab=stepba}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 sig_type=std_logic lab=stepa}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MXaN1 L=0.15 W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l65 sig_type=std_logic lab=muxa}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=stepa}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l67 sig_type=std_logic lab=polb}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {xor mux: minimum} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MXaP1 L=0.15 W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 830 0 1 {name=l69 sig_type=std_logic lab=muxa}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l70 sig_type=std_logic lab=stepba}
-C {devices/lab_pin.sym} 320 770 0 1 {name=l71 sig_type=std_logic lab=polb}
-C {devices/lab_pin.sym} 320 800 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MXaN2 L=0.15 W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l73 sig_type=std_logic lab=muxa}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l74 sig_type=std_logic lab=stepba}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l75 sig_type=std_logic lab=polt}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MXaP2 L=0.15 W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l77 sig_type=std_logic lab=muxa}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l78 sig_type=std_logic lab=stepa}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l79 sig_type=std_logic lab=polt}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MDa1p L=0.15 W=0.84
 nf=1
 mult=1
@@ -350,9 +255,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l81 sig_type=std_logic lab=selba}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l82 sig_type=std_logic lab=muxa}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l82 sig_type=std_logic lab=stepa}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {plate switch drivers: minimum} 1260 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MDa1n L=0.15 W=0.42
 nf=1
 mult=1
@@ -366,7 +272,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l85 sig_type=std_logic lab=selba}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 sig_type=std_logic lab=muxa}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 sig_type=std_logic lab=stepa}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=MDa2p L=0.15 W=0.84
@@ -483,9 +389,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l115 sig_type=std_logic lab=norb}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l116 sig_type=std_logic lab=stpb}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l116 sig_type=std_logic lab=txbp}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l118 sig_type=std_logic lab=vdd}
+T {NOR: minimum} 60 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MNbP2 L=0.15 W=0.84
 nf=1
 mult=1
@@ -515,7 +422,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 1470 0 1 {name=l123 sig_type=std_logic lab=stepb}
-C {devices/lab_pin.sym} 580 1500 0 0 {name=l124 sig_type=std_logic lab=stpb}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l124 sig_type=std_logic lab=txbp}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MNbN2 L=0.15 W=0.42
@@ -534,102 +441,6 @@ C {devices/lab_pin.sym} 920 1470 0 1 {name=l127 sig_type=std_logic lab=stepb}
 C {devices/lab_pin.sym} 880 1500 0 0 {name=l128 sig_type=std_logic lab=injbb}
 C {devices/lab_pin.sym} 920 1530 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1500 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MSbp L=0.15 W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 1530 0 1 {name=l131 sig_type=std_logic lab=stepbb}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l132 sig_type=std_logic lab=stepb}
-C {devices/lab_pin.sym} 1220 1470 0 1 {name=l133 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 1500 0 1 {name=l134 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MSbn L=0.15 W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 1570 0 1 {name=l135 sig_type=std_logic lab=stepbb}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l136 sig_type=std_logic lab=stepb}
-C {devices/lab_pin.sym} 1220 1630 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 1600 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MXbN1 L=0.15 W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l139 sig_type=std_logic lab=muxb}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l140 sig_type=std_logic lab=stepb}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l141 sig_type=std_logic lab=polb}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=MXbP1 L=0.15 W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1830 0 1 {name=l143 sig_type=std_logic lab=muxb}
-C {devices/lab_pin.sym} 280 1800 0 0 {name=l144 sig_type=std_logic lab=stepbb}
-C {devices/lab_pin.sym} 320 1770 0 1 {name=l145 sig_type=std_logic lab=polb}
-C {devices/lab_pin.sym} 320 1800 0 1 {name=l146 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MXbN2 L=0.15 W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 1770 0 1 {name=l147 sig_type=std_logic lab=muxb}
-C {devices/lab_pin.sym} 580 1800 0 0 {name=l148 sig_type=std_logic lab=stepbb}
-C {devices/lab_pin.sym} 620 1830 0 1 {name=l149 sig_type=std_logic lab=polt}
-C {devices/lab_pin.sym} 620 1800 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1800 0 0 {name=MXbP2 L=0.15 W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 1830 0 1 {name=l151 sig_type=std_logic lab=muxb}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=l152 sig_type=std_logic lab=stepb}
-C {devices/lab_pin.sym} 920 1770 0 1 {name=l153 sig_type=std_logic lab=polt}
-C {devices/lab_pin.sym} 920 1800 0 1 {name=l154 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MDb1p L=0.15 W=0.84
 nf=1
 mult=1
@@ -643,9 +454,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l155 sig_type=std_logic lab=selbb}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l156 sig_type=std_logic lab=muxb}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l156 sig_type=std_logic lab=stepb}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l158 sig_type=std_logic lab=vdd}
+T {plate switch drivers: minimum} 1260 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1900 0 0 {name=MDb1n L=0.15 W=0.42
 nf=1
 mult=1
@@ -659,7 +471,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 1870 0 1 {name=l159 sig_type=std_logic lab=selbb}
-C {devices/lab_pin.sym} 1180 1900 0 0 {name=l160 sig_type=std_logic lab=muxb}
+C {devices/lab_pin.sym} 1180 1900 0 0 {name=l160 sig_type=std_logic lab=stepb}
 C {devices/lab_pin.sym} 1220 1930 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1900 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1800 0 0 {name=MDb2p L=0.15 W=0.84

@@ -19,12 +19,12 @@ T {rx} 95 -6 0 1 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=rxd dir=inout}
 L 7 100 20 120 20 {}
 T {rxd} 95 14 0 1 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=stp dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=tx_a dir=in}
 L 7 -120 0 -100 0 {}
-T {stp} -95 -6 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=pol dir=in}
+T {tx_a} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=tx_b dir=in}
 L 7 -120 20 -100 20 {}
-T {pol} -95 14 0 0 0.2 0.2 {}
+T {tx_b} -95 14 0 0 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=inj_rx dir=in}
 L 7 -120 40 -100 40 {}
 T {inj_rx} -95 34 0 0 0.2 0.2 {}

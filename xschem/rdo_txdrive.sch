@@ -10,7 +10,6 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=pol}
 C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=txen}
 C {devices/opin.sym} -200 -180 0 0 {name=p5 lab=tx_a}
 C {devices/opin.sym} -200 -150 0 0 {name=p6 lab=tx_b}
-C {devices/opin.sym} -200 -120 0 0 {name=p7 lab=stp}
 C {devices/iopin.sym} -200 -90 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -200 -60 0 0 {name=p9 lab=vss}
 T {Input buffers} 140 140 0 0 0.4 0.4 {}
@@ -379,62 +378,6 @@ C {devices/lab_pin.sym} 1680 890 0 0 {name=l102 lab=sn}
 C {devices/lab_pin.sym} 1720 920 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1720 890 0 1 {name=l104 lab=vss}
 T {p/n 2:1} 1630 935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 890 0 0 {name=MPST1 L=0.15 W=0.84 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2020 860 0 1 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 1980 890 0 0 {name=l106 lab=q}
-C {devices/lab_pin.sym} 2020 920 0 1 {name=l107 lab=stpn}
-C {devices/lab_pin.sym} 2020 890 0 1 {name=l108 lab=vdd}
-T {predriver} 1930 935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 890 0 0 {name=MNST1 L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2320 860 0 1 {name=l109 lab=stpn}
-C {devices/lab_pin.sym} 2280 890 0 0 {name=l110 lab=q}
-C {devices/lab_pin.sym} 2320 920 0 1 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 2320 890 0 1 {name=l112 lab=vss}
-T {p/n 2:1} 2230 935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1120 0 0 {name=MPST2 L=0.15 W=1.68 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 180 1120 0 0 {name=l114 lab=stpn}
-C {devices/lab_pin.sym} 220 1150 0 1 {name=l115 lab=stp}
-C {devices/lab_pin.sym} 220 1120 0 1 {name=l116 lab=vdd}
-T {stp driver: 20 fF} 130 1165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1120 0 0 {name=MNST2 L=0.15 W=0.84 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 520 1090 0 1 {name=l117 lab=stp}
-C {devices/lab_pin.sym} 480 1120 0 0 {name=l118 lab=stpn}
-C {devices/lab_pin.sym} 520 1150 0 1 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 520 1120 0 1 {name=l120 lab=vss}
-T {p/n 2:1} 430 1165 0 0 0.2 0.2 {}
 T {Matched row drivers: two equal AOI22 gates, swapped step inputs} 140 1290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1350 0 0 {name=MPXAa1 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -29,9 +29,6 @@ T {tx_a} 95 3 0 1 0.2 0.2 {}
 B 5 117.5 27.5 122.5 32.5 {name=tx_b dir=out}
 L 4 100 30 120 30 {}
 T {tx_b} 95 23 0 1 0.2 0.2 {}
-B 5 117.5 47.5 122.5 52.5 {name=stp dir=out}
-L 4 100 50 120 50 {}
-T {stp} 95 43 0 1 0.2 0.2 {}
 B 5 117.5 67.5 122.5 72.5 {name=vdd dir=inout}
 L 4 100 70 120 70 {}
 T {vdd} 95 63 0 1 0.2 0.2 {}

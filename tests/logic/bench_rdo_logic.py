@@ -240,7 +240,7 @@ async def read(dut, standin, check, n=8, after_rising=True, label="read"):
 
 def check_sequence(check, result, n, label, test_mode=False, inj=0):
     """Reset clock, N integrating clocks and one decision clock for each read, busy throughout,
-    read 2 at the other polarity, and the TX and injection enables held for the whole read."""
+    read 2 at the other polarity, TX enabled and the injection enables held for the whole read."""
     busy = [entry for entry in result["trace"] if entry["busy"]]
     n_eff = 16 if n == 0 else n
     pattern = ""
@@ -256,8 +256,7 @@ def check_sequence(check, result, n, label, test_mode=False, inj=0):
     check(all(entry["pol"] == 0 for entry in busy[:half])
           and all(entry["pol"] == 1 for entry in busy[half:]),
           f"{label}: pol not 0 in read 1 and 1 in read 2")
-    check(all(entry["tx_en"] == int(not test_mode) for entry in busy),
-          f"{label}: tx_en not {int(not test_mode)} through the read")
+    check(all(entry["tx_en"] == 1 for entry in busy), f"{label}: tx_en not 1 through the read")
     inj_rx = int(test_mode and bool(inj & 1))
     inj_rxd = int(test_mode and bool(inj & 2))
     check(all(entry["inj_rx"] == inj_rx and entry["inj_rxd"] == inj_rxd for entry in busy),
@@ -544,7 +543,7 @@ async def selftest(dut, standin, check, label):
     reads = standin.reads[reads_from:]
     counts = [(entry["integrations"], entry["tap"]) for entry in reads]
     check(counts == [(8, 8)] * 8, f"{label}: integrations and taps {counts}, not 8")
-    check([entry["tx_en"] for entry in reads] == [0] * 8, f"{label}: TX not at rest")
+    check([entry["tx_en"] for entry in reads] == [1] * 8, f"{label}: TX not stepping")
     injections = [(entry["inj_rx"], entry["inj_rxd"]) for entry in reads]
     wanted = [(0, 0)] * 2 + [(1, 0)] * 2 + [(0, 1)] * 2 + [(1, 1)] * 2
     check(injections == wanted, f"{label}: injection pattern {injections}")
@@ -567,7 +566,7 @@ async def outside_pins_pass(dut, standin, check, label):
 @cocotb.test()
 async def selftest_healthy(dut):
     check = Checks(dut, "selftest_healthy")
-    standin = await start_bench(dut, c_a_ff=60.0, c_b_ff=58.0)
+    standin = await start_bench(dut, c_a_ff=58.0, c_b_ff=58.0)
     dut.nint.value = 3
     dut.test_en.value = 0
     dut.inj.value = 2
@@ -608,6 +607,49 @@ async def selftest_faulty_channels(dut):
     standin = await start_bench(dut)
     for label, fault in faults.items():
         standin.channel = model.Channel(params, **fault)
+        fail = await selftest(dut, standin, check, label)
+        check(fail == 1, f"{label}: bist_fail {fail}")
+        await clocks(dut, 2)
+    check_clean(check, standin)
+    check.close()
+
+
+@cocotb.test()
+async def selftest_tx_faults(dut):
+    """Each TX output stuck at rest or stepping the wrong way fails the self-test on both
+    baselines, and the healthy channel passes between them."""
+    check = Checks(dut, "selftest_tx_faults")
+    params = load_params()
+    faults = {"tx_a stuck at rest": {"tx_a_fault": "stuck"},
+              "tx_a stepping the wrong way": {"tx_a_fault": "inverted"},
+              "tx_b stuck at rest": {"tx_b_fault": "stuck"},
+              "tx_b stepping the wrong way": {"tx_b_fault": "inverted"}}
+    standin = await start_bench(dut)
+    for base_ff in (0.0, 58.0):
+        standin.c_a_ff = standin.c_b_ff = base_ff
+        standin.channel = model.Channel(params)
+        fail = await selftest(dut, standin, check, f"healthy channel on {base_ff:g} fF")
+        check(fail == 0, f"healthy channel on {base_ff:g} fF: bist_fail {fail}")
+        await clocks(dut, 2)
+        for name, fault in faults.items():
+            label = f"{name} on {base_ff:g} fF"
+            standin.channel = model.Channel(params, **fault)
+            fail = await selftest(dut, standin, check, label)
+            check(fail == 1, f"{label}: bist_fail {fail}")
+            await clocks(dut, 2)
+    check_clean(check, standin)
+    check.close()
+
+
+@cocotb.test()
+async def selftest_finger_present(dut):
+    """The TX rows step in test mode, so a finger's difference adds to every injection and a
+    healthy channel with a finger on the sensor fails."""
+    check = Checks(dut, "selftest_finger_present")
+    standin = await start_bench(dut)
+    for c_a_ff, c_b_ff in ((60.0, 58.0), (58.0, 60.0), (2.0, 0.0)):
+        standin.c_a_ff, standin.c_b_ff = c_a_ff, c_b_ff
+        label = f"finger of {c_a_ff:g} and {c_b_ff:g} fF"
         fail = await selftest(dut, standin, check, label)
         check(fail == 1, f"{label}: bist_fail {fail}")
         await clocks(dut, 2)

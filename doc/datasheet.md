@@ -30,7 +30,7 @@ the digital outputs swing from rail to rail.
 | `rst_n` | input | Reset, asserted asynchronously, released on the second falling clock edge | 0 / VDD |
 | `start` | input | A rising edge starts a double read, ignored while `busy` | 0 / VDD |
 | `nint3` to `nint0` | input | Integration count N, 1 to 15, with 0 read as 16. 2 fF is resolved at a yield of 0.99 at ss from N = 2 (model) | 0 / VDD |
-| `test_en` | input | Test mode: TX rows held at rest, injection by `inj` | 0 / VDD |
+| `test_en` | input | Test mode: injection by `inj`, with the TX rows stepping as in a read | 0 / VDD |
 | `inj1`, `inj0` | input | Injection in test mode: 00 none, 01 +2 fF, 10 -2 fF, 11 both capacitors (reads equal) | 0 / VDD |
 | `bist_start` | input | A rising edge runs the production self-test | 0 / VDD |
 | `tx_a`, `tx_b` | output | TX row drivers of rows A and B | steps of VDD |
@@ -87,9 +87,12 @@ registered at the start edge, so changing them during a read has no effect on it
 The ladder's taps follow N, so the thresholds stay at the equivalent of +-1 fF at any count. A
 raw 11 is impossible on a working channel and sets `err`.
 
-In test mode (`test_en` high) the TX rows stay at rest and two injection capacitors on `rx` and
-`rxd` step instead, as the TX lines would. With no finger, `inj` = 00, 01, 10 and 11 read equal,
-ridge-first, valley-first and equal.
+In test mode (`test_en` high) the TX rows step as in a read, and two injection capacitors on `rx`
+and `rxd` step with them. Each plate is timed from its own TX pin: plate A follows `tx_a` and plate
+B follows `tx_b` inverted, so a TX output that does not step, or steps the wrong way, moves its
+plate the same way. With no finger, `inj` = 00, 01, 10 and 11 read equal, ridge-first,
+valley-first and equal. A finger on the sensor adds its difference to every pattern, so the test
+must run with none (`doc/selftest.md`).
 
 A rising edge on `bist_start` while the channel is idle runs the production self-test: four
 double reads in test mode at N = 8, with `inj` = 00, 01, 10 and 11. `busy` stays high from the
