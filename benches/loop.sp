@@ -28,9 +28,10 @@ vlo lo 0 0
 * VCM from the channel's ladder, thresholds at N = 8
 rsel8 hi tsel8 1k
 rseloff lo tseloff 1k
+rpd lo pd 1k
 xladder tseloff tseloff tseloff tseloff tseloff tseloff tseloff tsel8
-+ tseloff tseloff tseloff tseloff tseloff tseloff tseloff tseloff vcm thp thn vinjl vinjh vdd vss rdo_ladder
-xbias ibo ibi vdd vss rdo_bias
++ tseloff tseloff tseloff tseloff tseloff tseloff tseloff tseloff pd vcm thp thn vinjl vinjh vdd vss rdo_ladder
+xbias pd ibo ibi vdd vss rdo_bias
 
 * Read phases
 vrst rst_src 0 pwl(0 0 1u {vdd} 3.75u {vdd} 3.752u 0 {t_reset + gap} 0 {t_reset + gap + 2n} {vdd}

@@ -34,9 +34,10 @@ vlo lo 0 0
 * VCM from the channel's ladder, thresholds at N = 8
 rsel8 hi tsel8 1k
 rseloff lo tseloff 1k
+rpd lo pd 1k
 xladder tseloff tseloff tseloff tseloff tseloff tseloff tseloff tsel8
-+ tseloff tseloff tseloff tseloff tseloff tseloff tseloff tseloff vcm thp thn vinjl vinjh vdd vss rdo_ladder
-xbias ibo ibi vdd vss rdo_bias
++ tseloff tseloff tseloff tseloff tseloff tseloff tseloff tseloff pd vcm thp thn vinjl vinjh vdd vss rdo_ladder
+xbias pd ibo ibi vdd vss rdo_bias
 
 * Phases: reset, then p1 until the hold, then p2 for the rest of the run
 vrst rst_src 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0)

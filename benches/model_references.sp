@@ -44,7 +44,8 @@ rsel14 s14 tsel14 1k
 rsel15 s15 tsel15 1k
 rsel16 s16 tsel16 1k
 xladder tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12
-+ tsel13 tsel14 tsel15 tsel16 vcm thp thn vinjl vinjh vdd vss rdo_ladder
++ tsel13 tsel14 tsel15 tsel16 pd vcm thp thn vinjl vinjh vdd vss rdo_ladder
+rpd vss pd 1k
 
 * Comparators on the ladder's thresholds, each with its own static input pair through 1 kOhm. H
 * sees vd and L sees -vd, as in the channel.

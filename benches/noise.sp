@@ -27,8 +27,9 @@ vlo lo 0 0
 * VCM from the channel's ladder, thresholds at N = 8
 rsel8 hi tsel8 1k
 rseloff lo tseloff 1k
+rpd lo pd 1k
 xladder tseloff tseloff tseloff tseloff tseloff tseloff tseloff tsel8
-+ tseloff tseloff tseloff tseloff tseloff tseloff tseloff tseloff vcm thp thn vinjl vinjh vdd vss rdo_ladder
++ tseloff tseloff tseloff tseloff tseloff tseloff tseloff tseloff pd vcm thp thn vinjl vinjh vdd vss rdo_ladder
 
 * Switch states: rst_on selects reset, int_on selects p2
 .param rst_on=0 int_on=0
@@ -50,7 +51,7 @@ rc2 hi c2 1k
 rc2b lo c2b 1k
 
 * Core with its loads
-xbias ibo ibi vdd vss rdo_bias
+xbias pd ibo ibi vdd vss rdo_bias
 XCRX rx vss sky130_fd_pr__cap_mim_m3_1 W={crx_w} L={crx_w} MF=1 m=1
 XCRXD rxd vss sky130_fd_pr__cap_mim_m3_1 W={crxd_w} L={crxd_w} MF=1 m=1
 xint rx rxd outp outn vcm ibo ibi p1 p1b p2 p2b c1 c1b c2 c2b rst rstb vdd vss rdo_integrator

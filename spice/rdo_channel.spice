@@ -38,19 +38,19 @@ xana clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd
 + tx_a tx_b rx rxd qh ql outp outn cmpclk vdd vss rdo_analog
 .ends rdo_channel
 
-* The analog blocks of the channel and their wire loads, driven by the logic's pins;
+* The analog blocks of the channel and their wire loads, driven by the logic's pins and pd;
 * outp, outn and cmpclk are brought out for the benches' probes
-.subckt rdo_analog clk int_en rst_en dec_en pol tx_en inj_rx inj_rxd
+.subckt rdo_analog clk pd int_en rst_en dec_en pol tx_en inj_rx inj_rxd
 + tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15 tsel16
 + tx_a tx_b rx rxd qh ql outp outn cmpclk vdd vss
 
 * Bias and references
-xbias ibo ibi vdd vss rdo_bias
+xbias pd ibo ibi vdd vss rdo_bias
 xladder tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12
-+ tsel13 tsel14 tsel15 tsel16 vcm thp thn vinjl vinjh vdd vss rdo_ladder
++ tsel13 tsel14 tsel15 tsel16 pd vcm thp thn vinjl vinjh vdd vss rdo_ladder
 
 * Clocking and row drive
-xphase clk int_en rst_en dec_en p1 p1b p2 p2b c1 c1b c2 c2b rst rstb cmpclk vdd vss rdo_phasegen
+xphase clk pd int_en rst_en dec_en p1 p1b p2 p2b c1 c1b c2 c2b rst rstb cmpclk vdd vss rdo_phasegen
 xtx p2 p1 pol tx_en tx_a tx_b stp vdd vss rdo_txdrive
 xinject rx rxd stp pol inj_rx inj_rxd vinjl vinjh vdd vss rdo_inject
 
@@ -92,4 +92,7 @@ cw_rst_en rst_en vss {cw_logic}
 cw_dec_en dec_en vss {cw_logic}
 cw_inj_rx inj_rx vss {cw_logic}
 cw_inj_rxd inj_rxd vss {cw_logic}
+cw_pd_bias pd vss {cw_bias}
+cw_pd_ladder pd vss {cw_ladder}
+cw_pd_phasegen pd vss {cw_phasegen}
 .ends rdo_analog

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+C {devices/ipin.sym} -200 -330 0 0 {name=p5 lab=pd}
 C {devices/opin.sym} -200 -300 0 0 {name=p1 lab=ibo}
 C {devices/opin.sym} -200 -270 0 0 {name=p2 lab=ibi}
 C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=vdd}
@@ -113,7 +114,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l31 lab=nsup}
 C {devices/lab_pin.sym} 180 660 0 0 {name=l32 lab=vcas}
 C {devices/lab_pin.sym} 220 690 0 1 {name=l33 lab=nstart}
 C {devices/lab_pin.sym} 220 660 0 1 {name=l34 lab=vdd}
@@ -231,3 +232,88 @@ C {devices/lab_pin.sym} 1880 890 0 0 {name=l64 lab=vbn}
 C {devices/lab_pin.sym} 1920 920 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1920 890 0 1 {name=l66 lab=vss}
 T {separate devices, since nf = 2 reads 5% high} 1830 935 0 0 0.2 0.2 {}
+T {Power-down} 140 1060 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1120 0 0 {name=MPPD L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 1090 0 1 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 180 1120 0 0 {name=l68 lab=pd}
+C {devices/lab_pin.sym} 220 1150 0 1 {name=l69 lab=pdb}
+C {devices/lab_pin.sym} 220 1120 0 1 {name=l70 lab=vdd}
+T {pd inverter: minimum} 130 1165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 1120 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 560 1090 0 1 {name=l71 lab=pdb}
+C {devices/lab_pin.sym} 520 1120 0 0 {name=l72 lab=pd}
+C {devices/lab_pin.sym} 560 1150 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 560 1120 0 1 {name=l74 lab=vss}
+T {p/n 2:1} 470 1165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1120 0 0 {name=MPOFF L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 900 1090 0 1 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 860 1120 0 0 {name=l76 lab=pdb}
+C {devices/lab_pin.sym} 900 1150 0 1 {name=l77 lab=vbp}
+C {devices/lab_pin.sym} 900 1120 0 1 {name=l78 lab=vdd}
+T {vbp to vdd: minimum, nothing else drives vbp in pd} 810 1165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1120 0 0 {name=MNOFF L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1090 0 1 {name=l79 lab=vbn}
+C {devices/lab_pin.sym} 1200 1120 0 0 {name=l80 lab=pd}
+C {devices/lab_pin.sym} 1240 1150 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1240 1120 0 1 {name=l82 lab=vss}
+T {vbn to vss, and vcas through R2: minimum} 1150 1165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1120 0 0 {name=MSE L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1090 0 1 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 1540 1120 0 0 {name=l84 lab=pd}
+C {devices/lab_pin.sym} 1580 1150 0 1 {name=l85 lab=nsup}
+C {devices/lab_pin.sym} 1580 1120 0 1 {name=l86 lab=vdd}
+T {cuts MS1's 1 uA in pd: minimum, in series with L = 8} 1490 1165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1120 0 0 {name=MSD L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1090 0 1 {name=l87 lab=nstart}
+C {devices/lab_pin.sym} 1880 1120 0 0 {name=l88 lab=pd}
+C {devices/lab_pin.sym} 1920 1150 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 1920 1120 0 1 {name=l90 lab=vss}
+T {holds the kick off in pd: minimum} 1830 1165 0 0 0.2 0.2 {}

@@ -11,6 +11,9 @@ L 4 -100 -10 100 -10 {}
 L 4 -100 90 100 90 {}
 L 4 -100 -10 -100 90 {}
 L 4 100 -10 100 90 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=pd dir=in}
+L 4 -120 10 -100 10 {}
+T {pd} -95 3 0 0 0.2 0.2 {}
 B 5 117.5 7.5 122.5 12.5 {name=ibo dir=out}
 L 4 100 10 120 10 {}
 T {ibo} 95 3 0 1 0.2 0.2 {}

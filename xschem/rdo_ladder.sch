@@ -20,6 +20,7 @@ C {devices/ipin.sym} -400 360 0 0 {name=p13 lab=tsel13}
 C {devices/ipin.sym} -400 390 0 0 {name=p14 lab=tsel14}
 C {devices/ipin.sym} -400 420 0 0 {name=p15 lab=tsel15}
 C {devices/ipin.sym} -400 450 0 0 {name=p16 lab=tsel16}
+C {devices/ipin.sym} -400 465 0 0 {name=p24 lab=pd}
 C {devices/opin.sym} -400 480 0 0 {name=p17 lab=vcm}
 C {devices/opin.sym} -400 510 0 0 {name=p18 lab=thp}
 C {devices/opin.sym} -400 540 0 0 {name=p19 lab=thn}
@@ -34,7 +35,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 2370 0 1 {name=l1 sig_type=std_logic lab=vdd,t[299:184],vinjh,t[182:151],vcm,t[149:119],vinjl,t[117:1]}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l2 sig_type=std_logic lab=t[299:184],vinjh,t[182:151],vcm,t[149:119],vinjl,t[117:1],vss}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l2 sig_type=std_logic lab=t[299:184],vinjh,t[182:151],vcm,t[149:119],vinjl,t[117:1],sbot}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {string: 300 units of 4/1.1, about 185 ohm each, 55 k (33 uA): VCM sees 14 kOhm, so the reset-time load and each clock's line charge move it a quarter as far as at 221 k, which the summing nodes and both loops' stored references took from it; vinjl, vcm and vinjh are taps 118, 150 and 183} 60 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MBAp[16:1] L=0.15 W=0.84
@@ -200,3 +201,46 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 5000 0 0 {name=CIH1 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2400 4970 0 1 {name=l52 sig_type=std_logic lab=vinjh}
 C {devices/lab_pin.sym} 2400 5030 0 1 {name=l53 sig_type=std_logic lab=vss}
 T {vinjh: matched to vinjl} 2460 5040 0 0 0.2 0.2 {}
+T {Power-down} -60 5600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5700 0 0 {name=MPPD L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 5670 0 1 {name=l54 lab=vdd}
+C {devices/lab_pin.sym} -20 5700 0 0 {name=l55 lab=pd}
+C {devices/lab_pin.sym} 20 5730 0 1 {name=l56 lab=pdb}
+C {devices/lab_pin.sym} 20 5700 0 1 {name=l57 lab=vdd}
+T {pd inverter: minimum} -70 5745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 5700 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 5670 0 1 {name=l58 lab=pdb}
+C {devices/lab_pin.sym} 280 5700 0 0 {name=l59 lab=pd}
+C {devices/lab_pin.sym} 320 5730 0 1 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 320 5700 0 1 {name=l61 lab=vss}
+T {p/n 2:1} 230 5745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 5700 0 0 {name=MSW L=0.15 W=40 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 5670 0 1 {name=l62 lab=sbot}
+C {devices/lab_pin.sym} 580 5700 0 0 {name=l63 lab=pdb}
+C {devices/lab_pin.sym} 620 5730 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 620 5700 0 1 {name=l65 lab=vss}
+T {string switch, off in pd: 8 x 5/0.15, about 20 Ohm against 55 k, so VCM rises 0.35 mV and thp - thn shrinks 0.04% at tt} 530 5745 0 0 0.2 0.2 {}

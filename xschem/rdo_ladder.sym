@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 320 100 320 {}
-L 4 -100 -20 -100 320 {}
-L 4 100 -20 100 320 {}
-T {@symname} -60 325 0 0 0.3 0.3 {}
+L 4 -100 340 100 340 {}
+L 4 -100 -20 -100 340 {}
+L 4 100 -20 100 340 {}
+T {@symname} -60 345 0 0 0.3 0.3 {}
 T {@name} -100 -40 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=tsel1 dir=in}
 L 7 -120 0 -100 0 {}
@@ -61,6 +61,9 @@ T {tsel15} -95 274 0 0 0.2 0.2 {}
 B 5 -122.5 297.5 -117.5 302.5 {name=tsel16 dir=in}
 L 7 -120 300 -100 300 {}
 T {tsel16} -95 294 0 0 0.2 0.2 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=pd dir=in}
+L 7 -120 320 -100 320 {}
+T {pd} -95 314 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vcm dir=out}
 L 7 100 0 120 0 {}
 T {vcm} 95 -6 0 1 0.2 0.2 {}

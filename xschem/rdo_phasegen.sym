@@ -14,15 +14,18 @@ L 4 120 -10 120 270 {}
 B 5 -142.5 7.5 -137.5 12.5 {name=clk dir=in}
 L 4 -140 10 -120 10 {}
 T {clk} -115 3 0 0 0.2 0.2 {}
-B 5 -142.5 27.5 -137.5 32.5 {name=int_en dir=in}
+B 5 -142.5 27.5 -137.5 32.5 {name=pd dir=in}
 L 4 -140 30 -120 30 {}
-T {int_en} -115 23 0 0 0.2 0.2 {}
-B 5 -142.5 47.5 -137.5 52.5 {name=rst_en dir=in}
+T {pd} -115 23 0 0 0.2 0.2 {}
+B 5 -142.5 47.5 -137.5 52.5 {name=int_en dir=in}
 L 4 -140 50 -120 50 {}
-T {rst_en} -115 43 0 0 0.2 0.2 {}
-B 5 -142.5 67.5 -137.5 72.5 {name=dec_en dir=in}
+T {int_en} -115 43 0 0 0.2 0.2 {}
+B 5 -142.5 67.5 -137.5 72.5 {name=rst_en dir=in}
 L 4 -140 70 -120 70 {}
-T {dec_en} -115 63 0 0 0.2 0.2 {}
+T {rst_en} -115 63 0 0 0.2 0.2 {}
+B 5 -142.5 87.5 -137.5 92.5 {name=dec_en dir=in}
+L 4 -140 90 -120 90 {}
+T {dec_en} -115 83 0 0 0.2 0.2 {}
 B 5 137.5 7.5 142.5 12.5 {name=p1 dir=out}
 L 4 120 10 140 10 {}
 T {p1} 115 3 0 1 0.2 0.2 {}
