@@ -17,6 +17,7 @@
 .csparam t_sample={t_release + nint_value * 0.5u + 0.195u}
 .csparam t_stop={t_release + nint_value * 0.5u + 0.5u}
 vpv pdelta 0 {delta_ff}
+vpw pwake 0 {wake_clocks}
 
 .include $ROOT/benches/powerdown_stimulus.inc
 

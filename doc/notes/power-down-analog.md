@@ -73,7 +73,10 @@ schematic): 0.256 us at tt, 0.616 us at ss and 0.025 us at ff for the 1 us ramp,
 100 us ramp, against 0.252 us at tt and 0.592 us at ss in the datasheet's run.
 
 Every bench that places the blocks itself (`analog_read.inc`, `loop.sp`, `noise.sp`, `startup.sp`,
-`model_hold.sp`, `model_references.sp`) ties `pd` low through 1 kOhm.
+`model_hold.sp`, `model_references.sp`) ties `pd` low through 1 kOhm. At tt these benches give
+72.17 and 64.59 deg of phase margin (runs `pda-loop`), 0.0396 fF of noise (`pda-noise`) and a
+model agreement of 2.01% (`pda-model`), against 72.17 deg, 64.59 deg, 0.0396 fF and 2.03% in the
+datasheet's run.
 
 The parasitic rows at tt (runs `pda-base-parasitic` on commit de71ca0 and `pda-parasitic`,
 `signoff sim signoff/readout.toml parasitic --corner tt --samples 0`, extracted core):
@@ -181,4 +184,8 @@ blocks schematic):
 | ff | 58 fF | 234.523 mV | 234.536 mV | +0.00011 fF |
 
 Every difference is under 0.0002 fF against the row's 0.05 fF, so the read after the count is the
-read after a long reset.
+read after a long reset. The read has margin beyond the count as well: with reset released 4 and
+2 clocks after `pd` falls, at ss on the 0 fF baseline, the difference is -0.0001 fF and
++0.0027 fF (run `pda-read-short`, `--at wake_clocks=2,4`). The count is set by the wake-up
+figures, not by the read, because a read started early would meet a common mode and references
+that are still moving.
