@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 1580 1090 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1540 1120 0 0 {name=l84 lab=pd}
 C {devices/lab_pin.sym} 1580 1150 0 1 {name=l85 lab=nsup}
 C {devices/lab_pin.sym} 1580 1120 0 1 {name=l86 lab=vdd}
-T {cuts MS1's 1 uA in pd: minimum, in series with L = 8} 1490 1165 0 0 0.2 0.2 {}
+T {cuts MS1 in pd, 1.4 uA at tt: minimum, in series with L = 8} 1490 1165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1120 0 0 {name=MSD L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

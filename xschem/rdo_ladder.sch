@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 20 5670 0 1 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} -20 5700 0 0 {name=l55 lab=pd}
 C {devices/lab_pin.sym} 20 5730 0 1 {name=l56 lab=pdb}
 C {devices/lab_pin.sym} 20 5700 0 1 {name=l57 lab=vdd}
-T {pd inverter: minimum} -70 5745 0 0 0.2 0.2 {}
+T {pd inverter: minimum, MSW's gate only switches with pd} -70 5745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 5700 0 0 {name=MNPD L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -94,8 +94,8 @@ The gain row (`integrator_gain`) reads 96.06% before and after.
 In the bias, `MPOFF` pulls `vbp` to vdd and `MNOFF` pulls `vbn` to vss, and `vcas` follows `vbn`
 through R2, so every mirror and cascode gate sits at its off rail and `ibo` and `ibi` carry no
 current. The start-up would fight the pull: with `vcas` low, MS1 pulls `nstart` up and MS3 ties
-`vbp` to `vcas`. `MSE` therefore cuts MS1's source, which would otherwise pass about 1 uA, and
-`MSD` holds `nstart` low. When `pd` falls the four devices let go together, and the start-up
+`vbp` to `vcas`. `MSE` therefore cuts MS1's source, which would otherwise pass 1.4 uA at tt and
+2.2 uA at ff into the pull-down (an operating point of MS1 alone), and `MSD` holds `nstart` low. When `pd` falls the four devices let go together, and the start-up
 kicks the core from the same zero state as at power-up.
 
 In the ladder the open switch leaves the string without current, and every tap, the mux outputs
