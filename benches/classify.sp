@@ -14,12 +14,16 @@ vsup vdd_src 0 pwl(0 0 1u {vdd})
 rsup vdd_src vdd 1
 vss vss 0 0
 
-* Clock: rising edges at 0.5 us multiples, so start lands just after one
-vclk clk_src 0 pulse(0 {vdd} 0.999u 2n 2n 248n 500n)
+* Wake-up: the channel powers up in power-down, leaves reset, then pd falls just after a falling
+* edge. ready rises on the eighth falling edge after pd falls, and start comes just after the
+* next rising edge, so the double read is the first one after the wake-up count.
+vclk clk_src 0 pulse(0 {vdd} 0.499u 2n 2n 248n 500n)
 rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 3u 0 3.002u {vdd})
+vrst rst_src 0 pwl(0 0 0.76u 0 0.762u {vdd})
 rrst rst_src rst_n 1k
-vstart start_src 0 pwl(0 0 4.01u 0 4.012u {vdd})
+vpdown pd_src 0 pwl(0 0 1u {vdd} 1.76u {vdd} 1.762u 0)
+rpdown pd_src pd 1k
+vstart start_src 0 pwl(0 0 6.01u 0 6.012u {vdd})
 rstart start_src start 1k
 
 * Static pins: nint, test mode and injection pattern
@@ -39,8 +43,6 @@ ri1 i1_src inj1 1k
 ri0 i0_src inj0 1k
 vbist bist_src 0 0
 rbist bist_src bist_start 1k
-vpdown pd_src 0 0
-rpdown pd_src pd 1k
 
 * Array model
 .include $ROOT/benches/array_model.inc
@@ -61,7 +63,7 @@ vpc pcint 0 {cint_ff}
 * Long enough for both reads at any nint (0 reads as 16). 10 ns steps: against 5 ns the reads
 * move by 0.05 mV (under 0.001 fF) and the codes and done time not at all, in a sixth less time
 .param n_int={nint_value + 16 * (nint_value < 0.5)}
-.tran 1n {5.5u + (n_int + 2) * 1u} 0 10n
+.tran 1n {7.5u + (n_int + 2) * 1u} 0 10n
 
 .include $ROOT/benches/classify_measure.inc
 .end

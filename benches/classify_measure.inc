@@ -1,12 +1,14 @@
 * Measurements of the classify bench: read time, supply current, codes, both reads and the offset
 .control
 set num_threads=1
-save v(start) v(valid) v(code1) v(code0) v(code11) v(code10) v(code21) v(code20) v(err)
+save v(start) v(pd) v(ready) v(valid) v(code1) v(code0) v(code11) v(code10) v(code21) v(code20) v(err)
 + v(xdut.outp) v(xdut.outn) v(xdut.cmpclk) i(vsup) v(pdelta) v(pvdd) v(pnint) v(ptest) v(pinj) v(pcint)
 run
 
 let vh = v(pvdd)[0] / 2
 meas tran t_start when v(start)=$&vh rise=1
+meas tran t_pd_off when v(pd)=$&vh fall=1
+meas tran t_ready when v(ready)=$&vh rise=1 td=$&t_pd_off
 meas tran t_valid when v(valid)=$&vh rise=1 td=4u
 meas tran t_dec1 when v(xdut.cmpclk)=$&vh rise=1 td=4u
 meas tran t_dec2 when v(xdut.cmpclk)=$&vh rise=2 td=4u
@@ -35,6 +37,7 @@ let expect_inject = 2 * (inj eq 1) + (inj eq 2)
 let expect = (1 - test) * expect_finger + test * expect_inject
 let correct = (code eq expect) * (v_err lt vh)
 let done_us = (t_valid - t_start) * 1e6
+let ready_us = (t_ready - t_pd_off) * 1e6
 let idd_ua = -q_read / (t_valid - t_start) * 1e6
 let cint = v(pcint)[0]
 let ff_per_volt = cint / (n * v(pvdd)[0])
@@ -55,6 +58,7 @@ let vd1_mv = vd_read1 * 1000
 let vd2_mv = vd_read2 * 1000
 echo "correct = $&correct"
 echo "done_us = $&done_us"
+echo "ready_us = $&ready_us"
 echo "idd_ua = $&idd_ua"
 echo "code = $&code"
 echo "read1 = $&read1"

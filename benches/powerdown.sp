@@ -3,8 +3,8 @@
 .include $ROOT/spice/rdo_channel.spice
 .param cp=121f cd=121f ctx=0.5p c_a=0 c_b=0
 
-* Reset clocks from power-up, pd for 24 us, then reset clocks to the end: the read is never started
-.param nint_value=8 pd_level=1 t_on=4.26u t_off=28.26u t_end=48.26u t_release=100u
+* Reset clocks from power-up, pd for 24 us, then 12 us of reset clocks: the read is never started
+.param nint_value=8 pd_level=1 t_on=4.26u t_off=28.26u t_end=40.26u t_release=100u
 .csparam t_on={t_on}
 .csparam t_off={t_off}
 .csparam t_end={t_end}

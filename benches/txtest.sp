@@ -47,14 +47,15 @@ vlo lo 0 0
 rtxen hi tx_en 1k
 rsel8 hi tsel8 1k
 rsel_off lo tsel_off 1k
+rpd lo pd 1k
 
 * Blocks
-xphase clk int_en rst_en dec_en p1 p1b p2 p2b c1 c1b c2 c2b rst rstb cmpclk vdd vss rdo_phasegen
+xphase clk pd int_en rst_en dec_en p1 p1b p2 p2b c1 c1b c2 c2b rst rstb cmpclk vdd vss rdo_phasegen
 xtx p2 p1 pol tx_en tx_a tx_b vdd vss rdo_txdrive
 xinject rx rxd tx_a tx_b inj_rx inj_rxd vinjl vinjh vdd vss rdo_inject
 xladder tsel_off tsel_off tsel_off tsel_off tsel_off tsel_off tsel_off tsel8
 + tsel_off tsel_off tsel_off tsel_off tsel_off tsel_off tsel_off tsel_off
-+ vcm thp thn vinjl vinjh vdd vss rdo_ladder
++ pd vcm thp thn vinjl vinjh vdd vss rdo_ladder
 
 * Phase loads: the core's switch gates and 25 fF of wire, twice that on rst and rstb (the core
 * bench's estimates), and the comparators' clock

@@ -268,3 +268,21 @@ channel added the R6 cases.
      - ``core_parasitic`` on the extracted core at tt, ss and ff (``signoff/integrator.toml``):
        1.91, 1.92 and 1.86% at tt, ss and ff on the symmetric core, against the channel's 1.47,
        2.06 and 2.85% (3.26, 3.90 and 2.47% on the earlier drawing).
+   * - R6-5
+     - The production self-test never switched the TX drivers. In test mode ``tx_en`` was low, so
+       both TX outputs sat at rest, and the injection plates took their timing from the TX
+       driver's latch, before its XOR and output stages. With the pull-up of ``tx_a`` open the
+       self-test still read 00, 10, 01, 00 and passed, while in use on the 58 fF baseline every
+       pair read valley-first.
+     - serious for a production test
+     - The TX drivers step in test mode as in a read, and each injection plate is timed from its
+       own TX pin through a sense inverter (plate A follows ``tx_a``, plate B ``tx_b`` inverted),
+       so a TX output stuck at rest leaves its plate still and one stepping the wrong way steps
+       its plate the wrong way. The lines' capacitance is unchanged; each TX pin carries 1.6 fF
+       more gate and the 30 fF wire estimate (``doc/notes/selftest-tx-path.md``).
+     - Logic bench ``selftest_tx_faults`` (each TX output stuck at rest or inverted, on the 0 and
+       58 fF baselines, fails the self-test). Block rows ``tx_plate_a_read1`` to
+       ``tx_plate_still`` (``benches/txtest.sp``, every corner) measure each plate's step through
+       the real phase generator, TX driver and ladder, and the planted fault ``tx_pullup_open``
+       fails ``tx_plate_a_read1``. ``inject_classify`` runs the four patterns on the whole
+       channel at every corner.

@@ -9,6 +9,7 @@ def test_known_answers(tmp_path):
     figures = run_deck(DECK, tmp_path)
     assert figures["correct"] == 1
     assert figures["done_us"] == pytest.approx(10.49, abs=0.005)
+    assert figures["ready_us"] == pytest.approx(1.99, abs=0.005)
     assert figures["idd_ua"] == pytest.approx(124.83, abs=0.2)
     assert figures["code"] == 2
     assert figures["read1"] == 2
@@ -103,3 +104,12 @@ def test_missing_valid_fails(tmp_path):
 def test_missing_decision_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_deck(DECK, tmp_path, {"cmp_level": 0})
+
+
+def test_ready_time_follows_ready(tmp_path):
+    assert run_deck(DECK, tmp_path, {"ready_at": "3.25u"})["ready_us"] == pytest.approx(1.49, abs=0.005)
+
+
+def test_ready_before_pd_falls_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_deck(DECK, tmp_path, {"ready_at": "1u"})

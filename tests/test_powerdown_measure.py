@@ -3,7 +3,6 @@ import pytest
 from conftest import CASES, run_deck
 
 DECK = CASES / "powerdown_known.sp"
-READ_DECK = CASES / "powerdown_read_known.sp"
 
 
 def test_known_answers(tmp_path):
@@ -53,23 +52,6 @@ def test_missing_vector_fails(tmp_path):
     deck.write_text(text)
     with pytest.raises(RuntimeError):
         run_deck(deck, tmp_path)
-
-
-def test_read_known_answer(tmp_path):
-    figures = run_deck(READ_DECK, tmp_path)
-    assert figures["vd_long_mv"] == pytest.approx(96, abs=0.01)
-    assert figures["vd_wake_mv"] == pytest.approx(98.4, abs=0.01)
-    assert figures["wake_offset_ff"] == pytest.approx(0.05, abs=0.001)
-
-
-def test_read_sign_and_gain(tmp_path):
-    assert run_deck(READ_DECK, tmp_path, {"shift": "-2.4m"})["wake_offset_ff"] == pytest.approx(-0.05, abs=0.001)
-    assert run_deck(READ_DECK, tmp_path, {"vd_ref": "192m"})["wake_offset_ff"] == pytest.approx(0.025, abs=0.001)
-
-
-def test_read_without_output_fails(tmp_path):
-    with pytest.raises(RuntimeError):
-        run_deck(READ_DECK, tmp_path, {"vd_ref": 0})
 
 
 def test_bias_back_before_the_first_sample(tmp_path):

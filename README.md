@@ -13,6 +13,12 @@ comparators test the output against ratiometric ladder thresholds at +-1 fF. Eac
 twice with the TX polarity reversed; the two reads must agree for a ridge or valley code, so the
 integrator's own offset cannot flip a class, only turn it into equal.
 
+A production self-test (`bist_start`) injects known charges with no finger present. Its
+injection plates take their timing from the TX pins themselves, so a TX output that is stuck or
+steps the wrong way fails it. While `pd` is high the bias, the ladder's string, the phases and
+the comparators are off, and `ready` rises eight clocks after `pd` falls, when the channel takes
+a `start` again.
+
 ```
           tx_a  tx_b                                    +-------------+
   rdo_txdrive --+----+-- finger (C_A, C_B) --+ rx       | rdo_ladder  |--- vcm, +-Vth taps, injection levels
@@ -25,7 +31,7 @@ integrator's own offset cannot flip a class, only turn it into equal.
                        ^                                                          |
      rdo_logic: rdo_sequencer + rdo_selftest (SystemVerilog, d_cosim) <----------+
                        |
-                  code, code1, code2, valid, busy, err, bist_done, bist_fail
+                  code, code1, code2, valid, busy, err, bist_done, bist_fail, ready
 ```
 
 ## Results

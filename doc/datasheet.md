@@ -33,6 +33,7 @@ the digital outputs swing from rail to rail.
 | `test_en` | input | Test mode: injection by `inj`, with the TX rows stepping as in a read | 0 / VDD |
 | `inj1`, `inj0` | input | Injection in test mode: 00 none, 01 +2 fF, 10 -2 fF, 11 both capacitors (reads equal) | 0 / VDD |
 | `bist_start` | input | A rising edge runs the production self-test | 0 / VDD |
+| `pd` | input | Power-down, asserted asynchronously, released on the second falling clock edge. Turns off the bias, the ladder's string, the phases and the comparators, ends a read or self-test, and ignores `start` and `bist_start` | 0 / VDD |
 | `tx_a`, `tx_b` | output | TX row drivers of rows A and B | steps of VDD |
 | `rx` | analog | RX column line | VCM = VDD/2 |
 | `rxd` | analog | Dummy line, with the RX line's nominal parasitic | VCM = VDD/2 |
@@ -44,6 +45,7 @@ the digital outputs swing from rail to rail.
 | `err` | output | A raw 11 was seen in either read | 0 / VDD |
 | `bist_done` | output | Self-test finished | 0 / VDD |
 | `bist_fail` | output | A self-test read gave the wrong code or `err` | 0 / VDD |
+| `ready` | output | A `start` or `bist_start` edge is taken. Rises on the eighth falling clock edge after `pd` falls (at most 4 us at 2 MHz), and with the reset's release; low in power-down and reset | 0 / VDD |
 | `vdd`, `vss` | supply | Supply and ground | 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -62,7 +64,7 @@ there.
 | Dummy line | 121 fF, two RC sections of 1 kOhm in all |
 | Finger | 0 to 60 fF from each TX row to the RX line |
 | TX row load | 0.5 pF on each row besides its pixel |
-| Power-up | Supply ramp of 1 to 100 us, `rst_n` low until the clock runs, first `start` 1 us after its release |
+| Power-up | Supply ramp of 1 to 100 us, `rst_n` low until the clock runs, first `start` 1 us after its release, or after `ready` when `pd` is released after `rst_n` |
 
 The phases run freely from power-up, so the output common-mode loop is settled before the first
 read. An RX line above 484 fF has not been simulated.
@@ -92,7 +94,7 @@ and `rxd` step with them. Each plate is timed from its own TX pin: plate A follo
 B follows `tx_b` inverted, so a TX output that does not step, or steps the wrong way, moves its
 plate the same way. With no finger, `inj` = 00, 01, 10 and 11 read equal, ridge-first,
 valley-first and equal. A finger on the sensor adds its difference to every pattern, so the test
-must run with none (`doc/selftest.md`).
+must run with none.
 
 A rising edge on `bist_start` while the channel is idle runs the production self-test: four
 double reads in test mode at N = 8, with `inj` = 00, 01, 10 and 11. `busy` stays high from the
@@ -100,6 +102,58 @@ first read to the last, and `bist_done` then rises with `bist_fail` set if any r
 code or `err`. Both hold until the next self-test or reset. The pins `start`, `nint`, `test_en`
 and `inj` are ignored during a self-test, and a `start` still high at its end must fall before it
 can start a read. `code`, `code1`, `code2` and `valid` show each self-test read as it finishes.
+
+### What the self-test catches
+
+| Block | Failure | How it shows |
+|---|---|---|
+| `rdo_txdrive` | `tx_a` or `tx_b` stuck at rest (an open pull-up or pull-down, a dead output stage) | Its plate stays still, so 01 (`tx_a`) or 10 (`tx_b`) reads equal |
+| `rdo_txdrive` | `tx_a` or `tx_b` stepping with the wrong polarity | Its plate steps the wrong way, so 01 reads valley-first or 10 reads ridge-first |
+| `rdo_txdrive` | No step at all (step latch dead) | Both plates stay still, so 01 and 10 read equal |
+| `rdo_inject` | Either injection capacitor open | 01 or 10 reads equal, 11 reads the other class |
+| `rdo_inject` | Ladder taps swapped on the plate switches | 01 reads valley-first and 10 reads ridge-first |
+| `rdo_inject` | Sense inverter or plate logic dead | Its plate stays still, as for a stuck TX output |
+| `rdo_integrator` | Dead, saturated, or gain below about half | 01 and 10 read equal or 00 reads a class |
+| `rdo_integrator` | Offset above about 1 fF | 01 and 10 read equal |
+| `rdo_comparator` | Either comparator stuck high or low | A wrong code in at least one pattern, or `err` |
+| `rdo_logic` | Decision table, polarity or injection enables wrong | A wrong code in at least one pattern |
+
+The TX faults are held in three places. The logic bench runs the self-test on the model with each
+TX output stuck at rest or inverted, on the 0 and 58 fF baselines (`selftest_tx_faults`). The
+block rows `tx_plate_a_read1` to `tx_plate_still` measure each plate's step at phi2 through the
+real phase generator, TX driver and ladder at every corner (`benches/txtest.sp`). The whole
+channel's row `inject_classify` runs the four patterns on transistors at every corner. The planted
+fault `tx_pullup_open` (the pull-up of `tx_a` disconnected) fails `tx_plate_a_read1`.
+
+### What it cannot catch
+
+| Part | Failure | Why |
+|---|---|---|
+| TX rows | A row open or shorted beyond the driver's pin | The plates sense the pin, not the row |
+| TX rows | A step that crosses mid-supply but falls short of the rail, or settles late in phi2 | The sense inverters see only which side of their threshold the pin is on |
+| Array | Pixel capacitors, the RX line beyond the `rx` pin, row-to-row shorts | The injection enters at the `rx` and `rxd` pins |
+| Integrator | Gain error under about half, and offset under about 1 fF | The injection is twice the threshold, so smaller errors still read right |
+| Whole channel | Mismatch yield, noise, the parasitic rows | The self-test reads one 2 fF step, not the resolution |
+| Finger | A finger left on the sensor | It fails a healthy channel, and the test cannot tell that from a fault |
+
+## Power-down
+
+While `pd` is high the bias is off, the ladder's string is open at its foot (its taps sit at VDD
+through the string), the phase generator's clock is gated with every phase static in the reset
+configuration (p1, c1 and rst high, p2, c2 and `cmpclk` low), so both comparators sit precharged
+with their tails off. The logic holds `busy` and `ready` low, drives the analog side to rest
+(TX rows at rest, no injection) and ignores `start` and `bist_start`. A read or self-test that
+`pd` cuts leaves `valid` (or `bist_done`) low, and the results of the last whole read are held,
+since only `rst_n` clears them. The clock may be stopped in power-down.
+
+After `pd` falls the channel needs a few reset clocks: the bias is back within a clock, and VCM,
+the thresholds and the output common mode within 3.23 us at ss (`wake_time`). The logic counts
+eight falling clock edges (4 us at 2 MHz) before `ready` rises, and a `start` before that is
+dropped. The classify bench powers up in power-down and starts its double read just after
+`ready`, so every classify row, and `wake_classify` and `ready_time`, are the first read after a
+wake-up. The transistor benches run the logic in d_cosim, which draws no current, so the supply
+current in power-down counts the analog blocks only. The placed logic's leakage at tt is 1.6 nW
+(0.9 nA) in the flow's power report.
 
 ![Double read](datasheet_timing.png)
 

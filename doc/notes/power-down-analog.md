@@ -5,7 +5,7 @@ The channel input `pd`, asserted high, turns off the bias, opens the ladder's st
 phase generator. The analog blocks take `pd` straight from the channel pin, not through the logic,
 so they are off even with the clock stopped. In the same state the logic holds `rst_en` high,
 `int_en`, `dec_en`, `inj_rx`, `inj_rxd` and `tx_en` low, and after `pd` falls it waits for the
-wake-up count of 12 clocks before it accepts a start.
+wake-up count of 8 clocks before it accepts a start.
 
 | Block | New pin | Port order | Local complement |
 |---|---|---|---|
@@ -135,7 +135,7 @@ no driver. The levels are from a probe of the tt power-down run after 24 us of p
 The comparators' SR latches and `qh`, `ql` hold their last state; the logic reads them only at a
 decision. A power-down of seconds lets the floating nodes reach a rail, which the bench does not
 simulate. Power-up starts every one of them at 0 V, and the channel reads right 2.75 us after the
-supply ramp (the classify and parasitic schedules), so the wake-up count of 6 us leaves room for
+supply ramp (the classify and parasitic schedules), so the wake-up count of 4 us leaves room for
 that.
 
 ## Wake-up
@@ -164,15 +164,18 @@ The bias itself is back well inside the first clock. VCM takes longer than its 3
 constant because the core's loops draw on it while they recover. At ff the supply current misses
 the 1 uA row by the leakage of the static logic at 85 C (`power-down-leakage-ff.md`).
 
-The slowest corner needs 3.23 us, six and a half clocks at 2 MHz. The logic waits 12 clocks
-(6 us, row `wake_time`), which leaves 2.8 us of margin there and still lets a start be taken
-within the 10 us allowed after `pd` falls.
+The slowest corner needs 3.23 us, six and a half clocks at 2 MHz. The logic waits 8 clocks
+(4 us, row `wake_time` holds the wake-up within it), which leaves 0.77 us of margin there, and a
+start is taken 4 us after `pd` falls, well inside the 10 us allowed. A first version waited
+12 clocks. The reads below show that the read itself is right long before the count ends, so the
+count was cut to 8, which keeps the classify bench, which now wakes the channel before every
+double read, 2 us longer than before instead of 4 us.
 
-`benches/powerdown_read.sp` checks a read right after the count. It releases reset on the
-falling edge 12 clocks after `pd` falls and reads a 2 fF pair, then compares the output before
-the decision with the same read with `pd` never asserted. The difference is referred to the input
-through the reference read's own output (row `wake_read`, run `pda-read`, extracted core, other
-blocks schematic):
+A deck `benches/powerdown_read.sp`, since folded into the classify bench, checked a read right
+after the count. It released reset on the falling edge 12 clocks after `pd` fell, read a 2 fF
+pair, and compared the output before the decision with the same read with `pd` never asserted.
+The difference is referred to the input through the reference read's own output (run
+`pda-read`, extracted core, other blocks schematic):
 
 | Corner | Baseline | Output, pd never asserted | Output, 12 clocks after pd | Difference at the input |
 |---|---|---|---|---|
@@ -189,3 +192,18 @@ read after a long reset. The read has margin beyond the count as well: with rese
 +0.0027 fF (run `pda-read-short`, `--at wake_clocks=2,4`). The count is set by the wake-up
 figures, not by the read, because a read started early would meet a common mode and references
 that are still moving.
+
+With the count at 8 the classify bench powers the channel up in power-down, releases `pd` after
+`rst_n`, and starts its double read just after `ready`. Its rows at tt (run `int-cls`, extracted
+core, other blocks schematic) read every pair right 3.99 us after `pd` falls (`ready_time`),
+with offsets of -0.0023 to +0.0049 fF, against -0.0075 to +0.0112 fF after the long reset
+before.
+
+## Crossings
+
+Runs `x-pd` and `x-tx` (`signoff sim crossings/crossings.toml powerdown` and `txtest` at the nine
+crossings, extracted core, other blocks schematic) give a wake-up of 1.73 to 3.23 us, the longest
+at ss, 1.62 V and 85 C, so the count of 8 clocks holds there too. The current in power-down is
+0.016 to 0.086 uA at the cold and the slow hot crossings, and misses 1 uA at the fast hot ones:
+1.75 uA at ff, 1.62 V, 85 C, 1.61 uA at fs, 1.62 V, 85 C and 3.30 uA at ff, 1.98 V, 85 C with
+res and cap high, the same leakage as at ff.

@@ -15,8 +15,8 @@ clocks after `pd` falls. That wait is the parameter `WAKE_CLOCKS` of `rdo_logic`
 
 In `rdo_logic`, `pd` follows `bist_start` and `ready` follows `bist_fail`. In
 `spice/rdo_channel.spice` the subcircuit takes `pd` after `bist_start` and `ready` after
-`bist_fail`, each with its d_cosim bridge, and `benches/classify.sp` ties `pd` low through
-1 kOhm.
+`bist_fail`, each with its d_cosim bridge. `benches/classify.sp` powers the channel up with `pd`
+high, releases it after `rst_n` and starts its double read just after `ready`.
 
 ## Normal operation
 

@@ -131,3 +131,7 @@ and 10 read right.
 The logic's flow after the `tx_en` change (`signoff sim signoff/readout.toml flow --corner tt`,
 routed logic) reports no violations, +149.05 ns of setup slack, +0.205 ns of hold slack and 307
 cells.
+
+At the nine crossings of `crossings/crossings.toml` (run `x-tx`, `signoff sim
+crossings/crossings.toml txtest`, after the power-down change) every plate step lies between
+99.8% and 100.2% of vinjh - vinjl, with the right sign.
