@@ -653,13 +653,19 @@ async def selftest_faulty_channels(dut):
               "comparator L stuck high": {"stuck_l": 1},
               "comparator L stuck low": {"stuck_l": 0}}
     standin = await start_bench(dut)
-    for label, fault in faults.items():
+    await selftests_fail(dut, standin, check, params, faults)
+    check_clean(check, standin)
+    check.close()
+
+
+async def selftests_fail(dut, standin, check, params, faults, where=""):
+    """Run the self-test once for each fault of the model's channel; each must set bist_fail."""
+    for name, fault in faults.items():
+        label = name + where
         standin.channel = model.Channel(params, **fault)
         fail = await selftest(dut, standin, check, label)
         check(fail == 1, f"{label}: bist_fail {fail}")
         await clocks(dut, 2)
-    check_clean(check, standin)
-    check.close()
 
 
 @cocotb.test()
@@ -679,12 +685,7 @@ async def selftest_tx_faults(dut):
         fail = await selftest(dut, standin, check, f"healthy channel on {base_ff:g} fF")
         check(fail == 0, f"healthy channel on {base_ff:g} fF: bist_fail {fail}")
         await clocks(dut, 2)
-        for name, fault in faults.items():
-            label = f"{name} on {base_ff:g} fF"
-            standin.channel = model.Channel(params, **fault)
-            fail = await selftest(dut, standin, check, label)
-            check(fail == 1, f"{label}: bist_fail {fail}")
-            await clocks(dut, 2)
+        await selftests_fail(dut, standin, check, params, faults, f" on {base_ff:g} fF")
     check_clean(check, standin)
     check.close()
 
