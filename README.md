@@ -39,62 +39,72 @@ a `start` again.
 The integrator core (`rdo_integrator`) is drawn by `layout/rdo_integrator.tcl` and every row that
 names it runs on its extracted netlist (Magic, capacitance only); the other blocks are
 schematics with estimated wire loads. The figures below are from the clean-clone `.ci/run` of
-commit 74c93e5 on 2026-12-23 (`signoff run` of `signoff/readout.toml`, `signoff/integrator.toml`
+commit 045051a on 2026-12-24 (`signoff run` of `signoff/readout.toml`, `signoff/integrator.toml`
 and `signoff/crossing.toml`), over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, cap and res
 high) and ff (1.98 V, 85 C, cap and res low), and for the crossing configuration the four
-crossings of the specification's ranges with least margin on the parasitic rows. Rows marked
-*project* are the project's own, from the design review. The channel's and the core's
-configurations end in SIGNOFF PASS. The crossing configuration ends in SIGNOFF OPEN, with its two
-3% margin rows not met and listed in `signoff/pending`.
+crossings of the specification's ranges with least margin on the parasitic rows. The run of 0512f1f,
+which changes only `signoff/pending` and the docs, gave the same figures. Later commits change
+only the docs, not a circuit or a deck. Rows marked *project* are the project's own, from the design review. The core's
+configuration ends in SIGNOFF PASS. The channel's and the crossing configurations end in SIGNOFF
+OPEN: the 3% margin rows of the parasitic row at ff and at the fast, hot crossings, and the
+supply current in power-down at ff, are not met and are listed in `signoff/pending` with their
+figures. The 3% rows' earlier figure at ff (2.85%) was the trapezoidal rule's step error, not the
+circuit's (`doc/notes/parasitic-ff-integration.md`).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | classify_typical: 6 pairs right over both reads, tt | at least 1 | 1 | tt | extracted core | met |
 | classify: 6 pairs right over both reads, every corner | at least 1 | 1 | all | extracted core | met |
 | read_time: start to valid | at most 11 us | 10.742 us | all | extracted core | met |
-| supply_current: average over a double read | at most 180 uA | 109.0 uA | tt | extracted core | met |
-| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 2.85% | ff | extracted core | met |
+| supply_current: average over a double read | at most 180 uA | 109.1 uA | tt | extracted core | met |
+| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 3.10% | ff | extracted core | met |
 | noise: input-referred, 8 integrations | at most 0.1 fF | 0.041 fF | ss | extracted core (.noise estimate) | met |
 | noise_stretch | at most 0.05 fF | 0.041 fF | ss | extracted core (.noise estimate) | met (stretch) |
 | mismatch_yield: 2 fF classified right, 100 samples | at least 0.99 | 1.00 | ss | model, offsets from the extracted core | met |
-| model_agreement: output after 8 integrations, 2 fF on 58 fF | at most 5% | 2.40% | ss | model against extracted core | met |
+| model_agreement: output after 8 integrations, 2 fF on 58 fF | at most 5% | 2.36% | ss | model against extracted core | met |
 | dm_stability: differential loop phase margin | at least 60 deg | 69.4 deg | ss | extracted core | met |
 | cm_stability: CMFB and input common-mode loops, reset, integrating and hold | at least 45 deg | 61.8 deg | ff | extracted core | met |
-| bias_startup: 1 and 100 us ramps | at most 20 us | 0.59 us | ss | schematic | met |
+| bias_startup: 1 and 100 us ramps | at most 20 us | 0.62 us | ss | schematic | met |
 | selftest_open_path: open RX-side injection flagged | at least 1 | 1 | - | logic bench on the model | met |
 | logic_bench: failed checks | at most 0 | 0 | - | logic bench on the model | met |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | - | Icarus | met |
 | flow_violations | at most 0 | 0 | - | routed logic | met |
-| flow_setup_slack, slow and fast, 5% derate | at least 0 | +149.0 ns | - | routed logic | met |
-| flow_hold_slack, slow and fast, 5% derate | at least 0 | +0.204 ns | - | routed logic | met |
-| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 2.99% | ff | extracted core | met |
-| *project* parasitic_negative: as parasitic, difference on pixel B | at most 5% | 2.54% | ss | extracted core | met |
-| *project* parasitic_margin, parasitic_58_margin: both held to 3% | at most 3% | 2.85%, 2.99% | ff | extracted core | met |
-| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt | every one at most 5% | 2.07% | tt | extracted core | met |
-| *project* offset_systematic: one read at zero difference, no mismatch, 0 and 58 fF | within 0.05 fF | -0.019 fF | ff, 58 fF | extracted core | met |
-| *project* offset_0: one read at zero difference, 0 fF, sigma of 100 samples | at most 0.25 fF | 0.036 fF | ss | extracted core | met |
-| *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.036 fF | ss | extracted core | met |
-| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 0.072 mV | ss | extracted core | met |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 | +149.2 ns | - | routed logic | met |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 | +0.155 ns | - | routed logic | met |
+| *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 3.24% | ff | extracted core | met |
+| *project* parasitic_negative: as parasitic, difference on pixel B | at most 5% | 2.39% | ss | extracted core | met |
+| *project* parasitic_margin, parasitic_58_margin: both held to 3% | at most 3% | 3.10%, 3.24% | ff | extracted core | missed, pending |
+| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt | every one at most 5% | 2.34% | tt | extracted core | met |
+| *project* offset_systematic: one read at zero difference, no mismatch, 0 and 58 fF | within 0.05 fF | -0.018 fF | ff, 58 fF | extracted core | met |
+| *project* offset_0: one read at zero difference, 0 fF, sigma of 100 samples | at most 0.25 fF | 0.042 fF | ss | extracted core | met |
+| *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.043 fF | ss | extracted core | met |
+| *project* icmfb_offset: sigma of the summing nodes' mean, 30 samples | at most 2 mV | 0.069 mV | ss | extracted core | met |
 | *project* classify_nint: 2 fF at nint = 4 and 15 | at least 1 | 1 | tt | extracted core | met |
 | *project* classify_nint_short: 2 fF on 0 fF at nint = 1 and 2, tt and ss | at least 1 | 1 | all | extracted core | met |
 | *project* classify_saturated: 58 fF pairs on the 58 fF baseline | at least 1 | 1 | ss | extracted core | met |
-| *project* inject_classify: test mode, inj = 00 to 11 | at least 1 | 1 | all | extracted core | met |
+| *project* inject_classify: test mode, inj = 00 to 11, TX rows stepping | at least 1 | 1 | all | extracted core | met |
+| *project* tx_plate_a_read1 to tx_plate_b_read2: each plate's step, timed from its TX pin | 80 to 120% (read 1), -120 to -80% (read 2) | 99.9 to 100.2%, -100.1 to -99.9% | all | schematic | met |
+| *project* tx_plate_still: a plate whose inj bit is clear | at most 10% | 0.012% | ff | schematic | met |
+| *project* wake_classify: 6 pairs right in the first double read after pd falls | at least 1 | 1 | all | extracted core | met |
+| *project* ready_time: pd falling to ready | at most 10 us | 3.99 us | all | extracted core, logic in d_cosim | met |
+| *project* wake_time: analog blocks settled after pd falls | at most 4 us | 3.23 us | ss | extracted core | met |
+| *project* powerdown_current: supply current with pd high, analog blocks | at most 1 uA | 3.23 uA | ff (0.042 uA tt, 0.018 uA ss) | extracted core | missed, pending |
 | *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 94.0% | ss | extracted core | met |
-| core_parasitic (`integrator.toml`): as parasitic, the core driven alone | at most 5% | 1.92% | ss | extracted core | met |
+| core_parasitic (`integrator.toml`): as parasitic, the core driven alone | at most 5% | 1.93% | ss | extracted core | met |
 | *project* core_width (`integrator.toml`) | at most 50 um | 48.5 um | - | drawn core | met |
-| *project* parasitic at four crossings (`crossing.toml`) | at most 5% | 3.41% | ff, 1.62 V, 85 C | extracted core | met |
-| *project* parasitic_58 at the same crossings (`crossing.toml`) | at most 5% | 3.56% | ff, 1.62 V, 85 C | extracted core | met |
-| *project* parasitic_margin at the same crossings (`crossing.toml`) | at most 3% | 3.41% | ff, 1.62 V, 85 C | extracted core | missed, pending |
-| *project* parasitic_58_margin at the same crossings (`crossing.toml`) | at most 3% | 3.56% | ff, 1.62 V, 85 C (also 3.22% and 3.17% at two others) | extracted core | missed, pending |
+| *project* parasitic at four crossings (`crossing.toml`) | at most 5% | 3.81% | ff, 1.62 V, 85 C | extracted core | met |
+| *project* parasitic_58 at the same crossings (`crossing.toml`) | at most 5% | 3.98% | ff, 1.62 V, 85 C | extracted core | met |
+| *project* parasitic_margin at the same crossings (`crossing.toml`) | at most 3% | 3.81% | ff, 1.62 V, 85 C (also 3.03% at ff, 1.98 V, 85 C) | extracted core | missed, pending |
+| *project* parasitic_58_margin at the same crossings (`crossing.toml`) | at most 3% | 3.98% | ff, 1.62 V, 85 C (also 3.35% at ff, 1.98 V, 85 C) | extracted core | missed, pending |
 
 `make model-sweeps` (outside CI, 2026-12-23, on the symmetric core, 25 min) gives a yield of 1.00
 at each of tt, ss and ff over 1000 model samples, with the offsets' spread from 20 mismatch runs a
 corner; its transfer curve, parasitic sweep and the offset histogram of the signoff run are the
 curves of `doc/datasheet.md`.
 
-The logic's flow reports 4.5 uA at tt (8.1 uW at 1.8 V with every net but the clock toggling once
-in ten clocks), which d_cosim does not draw; with it the channel takes about 113.6 uA at tt
-(limit 180 uA).
+The logic's flow reports 5.5 uA at tt (every net but the clock toggling once in ten clocks),
+which d_cosim does not draw; with it the channel takes about 114.7 uA at tt (limit 180 uA). Its
+leakage at tt is 1.6 nW (0.9 nA), which adds to the supply current in power-down.
 
 The drawn core is 48.5 um wide and 344.6 um tall, with zero DRC errors in Magic's and the kit's
 KLayout rules and an LVS match. It is drawn as two mirror halves about its centre line
@@ -164,7 +174,8 @@ voltage carried by the lines and what Cint keeps when reset opens. The summing n
 in that sum is an estimate (408 fF at tt against 460 to 500 fF in the extraction, under 2% of the
 figure at ss). The figure at ss went from 0.057 to 0.041 fF, so `noise_stretch` is now met.
 
-The planted faults were all caught: `inject_taps_swapped` by `inject_classify`,
+The planted faults were all caught: `inject_taps_swapped` and `tx_pullup_open` (the pull-up of
+`tx_a` left unconnected) by the block row `tx_plate_a_read1`,
 `decide_valley_same_phase` (an RTL slip in the decision table) by `logic_bench`,
 `cint_size_model` (the schematic's Cint resized without the layout) by `model_agreement`, and in
 the core's configuration `cint_plates_swapped` (a layout slip) and `cint_size` by LVS.
@@ -173,14 +184,21 @@ signoff's own table words every status "on the schematic", since most blocks are
 run's `build/signoff/readout/netlists/rdo_integrator.spice` is the Magic extraction that the
 rows simulated.
 
-`.ci/run` on a clean clone of commit 74c93e5 with an empty HOME took 28 min 39 s on 8 cores on
-2026-12-23 (rc 0; `time`: 180.8 CPU-minutes user). The channel's rows took 20.8 min and its three
-planted faults 6.1 min, the crossing and core configurations under a minute each. That is within
-the 30 minutes aimed at, but over the 150 CPU-minutes that would let a 2-core machine finish
-within CI's two hours. The 100 mismatch samples of `model_mismatch` took 82 CPU-minutes (38 to
-66 s each, the spread coming from the machine's load, since the samples run the same decks). ngspice's KLU solver (`[spice] options = "klu"`), 10 ns steps in the
-model's read deck and the classify deck, and 3 ns steps in the model's hold deck (a third of its
-time) keep a mismatch sample under a minute.
+`.ci/run` on a clean clone of commit 0512f1f (the circuits and decks of 045051a, with the 3% rows
+at ff listed) with an empty HOME took 22 min 23 s on 8 cores on 2026-12-24 (rc 0; `time`:
+157.6 CPU-minutes user), and the run of 045051a itself 25 min 40 s and 184.6 CPU-minutes. That
+is within the 30 minutes aimed at, but over the 150 CPU-minutes that would let a 2-core
+machine finish within CI's two hours. The CPU time of the same work on this machine varies by up
+to 1.7 times from hour to hour: one model read deck took 12.7 to 21.7 s of CPU in seven runs on
+an idle machine on 2026-12-23, and the run of de71ca0, with less work than 74c93e5's, took
+192.6 CPU-minutes where 74c93e5 had taken 180.8 and its docs-only successor 155.8. In that run the
+100 mismatch samples of `model_mismatch` took 78 CPU-minutes (47 s a sample), the 44 classify
+runs, each now 2 us longer for the wake-up from power-down, about 65 minutes of simulation, and
+the planted faults 3 minutes, down from 8 in the run before, since the injection faults are now
+caught by the short block bench. The model's two reads of a sample share one
+ngspice run at 20 ns steps and its comparator trip runs end 14 ns after the clock's edge, which
+took a fifth off a sample (`doc/model.md`). ngspice's KLU solver (`[spice] options = "klu"`) and
+10 ns steps in the classify deck are kept from before.
 
 ## Use
 

@@ -44,7 +44,7 @@ The planted fault `cint_size_model` resizes the schematic's Cint to 7.0 um while
 
 ## Results
 
-The figures of the current core are from the clean-clone CI run of commit 74c93e5 (2026-12-23,
+The figures of the current core are from the clean-clone CI run of commit 045051a (2026-12-24,
 `signoff run signoff/readout.toml`) on the extracted symmetric core
 (`doc/notes/layout-symmetric-core.md`). The rows marked as earlier are from earlier drawings:
 the CI run of commit 1ec6e9a (2026-12-22), and `signoff sim signoff/readout.toml BENCH --corner X`
@@ -53,9 +53,9 @@ on the first drawn core, whose RX line took unequal clock coupling
 
 | Run | Corner | Figure | Source |
 |---|---|---|---|
-| `model` | tt | agreement 2.03%, gain 86.6%, model 188.3 mV, transistors 184.5 mV, offset +0.004 fF | model against extracted core |
-| `model` | ss | agreement 2.39%, gain 84.9%, model 145.5 mV, transistors 142.1 mV, offset +0.004 fF | model against extracted core |
-| `model` | ff | agreement 1.34%, gain 87.1%, model 236.8 mV, transistors 233.6 mV, offset -0.016 fF | model against extracted core |
+| `model` | tt | agreement 2.02%, gain 86.6%, model 188.3 mV, transistors 184.6 mV, offset +0.004 fF | model against extracted core |
+| `model` | ss | agreement 2.36%, gain 84.9%, model 145.3 mV, transistors 141.9 mV, offset +0.001 fF | model against extracted core |
+| `model` | ff | agreement 1.35%, gain 87.1%, model 236.4 mV, transistors 233.3 mV, offset -0.018 fF | model against extracted core |
 | fault `cint_size_model` | tt, ss, ff | row fails, fault caught | model against extracted core |
 | `model_mismatch`, 100 samples | ss | yield 1.00 (100 of 100) | model, offsets from the extracted core |
 | `model` on the earlier core (CI run of 1ec6e9a) | tt, ss, ff | agreement 1.70 to 2.06%, gain 80.4 to 81.3% | model against extracted core |
@@ -65,13 +65,16 @@ The mismatch run gave these spreads at ss over its 100 samples:
 
 | Figure | Mean | Sigma | Range |
 |---|---|---|---|
-| Offset, 0 fF baseline | +0.003 fF | 0.036 fF | -0.071 to +0.111 fF |
-| Offset, 58 fF baseline | +0.001 fF | 0.036 fF | -0.075 to +0.109 fF |
-| Comparator H | 0.16 mV | 3.12 mV | -8.7 to 7.5 mV |
-| Comparator L | 0.65 mV | 2.98 mV | -5.8 to 7.1 mV |
-| Tap error at tap 8 | -0.05% | 0.39% | -1.0 to 1.0% |
+| Offset, 0 fF baseline | -0.007 fF | 0.042 fF | -0.143 to +0.095 fF |
+| Offset, 58 fF baseline | -0.008 fF | 0.043 fF | -0.154 to +0.090 fF |
+| Comparator H | 0.13 mV | 2.74 mV | -8.3 to 7.5 mV |
+| Comparator L | -0.21 mV | 2.89 mV | -6.3 to 7.3 mV |
+| Tap error at tap 8 | -0.09% | 0.39% | -1.0 to 1.0% |
 
-On the symmetric core the offset's mean is within 0.003 fF of zero. The drawing before it read
+On the symmetric core the offset's mean is within 0.008 fF of zero. Its sigma was 0.036 fF on
+both baselines in the run of 74c93e5 and is 0.042 fF in the run of 045051a, which added the
+power-down devices, the TX sense inverters and the model's two-read deck at 20 ns; the two-read
+deck moved four samples' offsets by under 0.001 fF, and the rest of the change is not yet traced. The drawing before it read
 -0.123 fF and -0.147 fF with a sigma of 0.046 fF, the one before that 0.014 fF and 0.103 fF
 (`doc/notes/layout-floating-node-coupling.md`), and the first drawn core 0.261 fF and 0.370 fF.
 The double read cancels the mean, since both reads of a pair carry it with the same sign. On the

@@ -35,3 +35,14 @@ ff. The ways open are high-Vt devices (pfet_01v8_hvt) in the static logic of the
 generator, comparators, TX driver and injection cell, where the timing allows them, or a supply
 switch for the TX driver and injection cell, whose outputs the logic holds at rest anyway. The row
 is listed in `signoff/pending` with this figure.
+
+## Second attempt: high-Vt pfets
+
+In a scratch copy every pfet_01v8 of the phase generator, TX driver, injection cell and
+comparators was made a pfet_01v8_hvt of the same size (the comparators' lvt track switches and
+the bias's lvt mirror kept). `signoff sim signoff/readout.toml powerdown --corner ff` then read
+1.01 uA. With the ladder's and the bias's pfet_01v8 made high-Vt as well it read 0.35 uA, and the
+wake-up stayed at 1.73 us. Those blocks' edges are slower with high-Vt pfets, and the phase
+generator's non-overlap, the comparators' decision and the TX edges feed every row, so the change
+is not taken until a whole signoff run has shown that every row still holds. The row stays in
+`signoff/pending` until then.
