@@ -286,3 +286,9 @@ channel added the R6 cases.
        the real phase generator, TX driver and ladder, and the planted fault ``tx_pullup_open``
        fails ``tx_plate_a_read1``. ``inject_classify`` runs the four patterns on the whole
        channel at every corner.
+   * - R6-6
+     - Documents gave +-1 fF thresholds at every corner, read 1's parasitic change as the worst,
+       and margin for mismatch.
+     - minor
+     - README, datasheet and row texts name the typical MIM and read 1's polarity.
+     - None. No row measures read 2.

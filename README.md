@@ -9,7 +9,9 @@ simulated at 0 and 58 fF.
 The two TX rows are stepped by VDD in opposite directions while the RX line sits at the virtual
 ground of a fully differential switched-capacitor integrator, so the pair's common coupling and the
 line's parasitic cancel and only VDD * (C_A - C_B) is integrated. After 8 clocks two StrongARM
-comparators test the output against ratiometric ladder thresholds at +-1 fF. Each pair is read
+comparators test the output against ratiometric ladder thresholds at +-1 fF with the typical MIM.
+Cint follows the kit's MIM corner and the finger does not, so referred to the finger the
+thresholds are higher with cap high (ss) and lower with cap low (ff). Each pair is read
 twice with the TX polarity reversed; the two reads must agree for a ridge or valley code, so the
 integrator's own offset cannot flip a class, only turn it into equal.
 
@@ -57,7 +59,7 @@ circuit's (`doc/notes/parasitic-ff-integration.md`).
 | classify: 6 pairs right over both reads, every corner | at least 1 | 1 | all | extracted core | met |
 | read_time: start to valid | at most 11 us | 10.742 us | all | extracted core | met |
 | supply_current: average over a double read | at most 180 uA | 109.1 uA | tt | extracted core | met |
-| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 3.10% | ff | extracted core | met |
+| parasitic: output change, Cp 121 to 484 fF, 5 fF, read 1's TX polarity | at most 5% | 3.10% | ff | extracted core | met |
 | noise: input-referred, 8 integrations | at most 0.1 fF | 0.041 fF | ss | extracted core (.noise estimate) | met |
 | noise_stretch | at most 0.05 fF | 0.041 fF | ss | extracted core (.noise estimate) | met (stretch) |
 | mismatch_yield: 2 fF classified right, 100 samples | at least 0.99 | 1.00 | ss | model, offsets from the extracted core | met |
@@ -74,7 +76,7 @@ circuit's (`doc/notes/parasitic-ff-integration.md`).
 | *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 3.24% | ff | extracted core | met |
 | *project* parasitic_negative: as parasitic, difference on pixel B | at most 5% | 2.39% | ss | extracted core | met |
 | *project* parasitic_margin, parasitic_58_margin: both held to 3% | at most 3% | 3.10%, 3.24% | ff | extracted core | missed, pending |
-| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt | every one at most 5% | 2.34% | tt | extracted core | met |
+| *project* parasitic_mismatch: parasitic, 10 mismatch samples. At tt. At ss the second read of mismatched parts exceeds 5% in some samples | every one at most 5% | 2.34% | tt | extracted core | met |
 | *project* offset_systematic: one read at zero difference, no mismatch, 0 and 58 fF | within 0.05 fF | -0.018 fF | ff, 58 fF | extracted core | met |
 | *project* offset_0: one read at zero difference, 0 fF, sigma of 100 samples | at most 0.25 fF | 0.042 fF | ss | extracted core | met |
 | *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.043 fF | ss | extracted core | met |
@@ -89,13 +91,17 @@ circuit's (`doc/notes/parasitic-ff-integration.md`).
 | *project* ready_time: pd falling to ready | at most 10 us | 3.99 us | all | extracted core, logic in d_cosim | met |
 | *project* wake_time: analog blocks settled after pd falls | at most 4 us | 3.23 us | ss | extracted core | met |
 | *project* powerdown_current: supply current with pd high, analog blocks | at most 1 uA | 3.23 uA | ff (0.042 uA tt, 0.018 uA ss) | extracted core | missed, pending |
-| *project* integrator_gain: output against 8 dC VDD / Cint | 90 to 110% | 94.0% | ss | extracted core | met |
+| *project* integrator_gain: output against 8 dC VDD / Cint, taken against the corner's own Cint | 90 to 110% | 94.0% | ss | extracted core | met |
 | core_parasitic (`integrator.toml`): as parasitic, the core driven alone | at most 5% | 1.93% | ss | extracted core | met |
 | *project* core_width (`integrator.toml`) | at most 50 um | 48.5 um | - | drawn core | met |
 | *project* parasitic at four crossings (`crossing.toml`) | at most 5% | 3.81% | ff, 1.62 V, 85 C | extracted core | met |
 | *project* parasitic_58 at the same crossings (`crossing.toml`) | at most 5% | 3.98% | ff, 1.62 V, 85 C | extracted core | met |
 | *project* parasitic_margin at the same crossings (`crossing.toml`) | at most 3% | 3.81% | ff, 1.62 V, 85 C (also 3.03% at ff, 1.98 V, 85 C) | extracted core | missed, pending |
 | *project* parasitic_58_margin at the same crossings (`crossing.toml`) | at most 3% | 3.98% | ff, 1.62 V, 85 C (also 3.35% at ff, 1.98 V, 85 C) | extracted core | missed, pending |
+
+The parasitic figures in this table, at the corners, the crossings and over mismatch, are of read
+1's TX polarity. Read 2, with the TX steps reversed, changes more at ss, and these rows do not
+measure it.
 
 `make model-sweeps` (outside CI, 2026-12-23, on the symmetric core, 25 min) gives a yield of 1.00
 at each of tt, ss and ff over 1000 model samples, with the offsets' spread from 20 mismatch runs a
@@ -131,10 +137,9 @@ read's offset is 0.45 mV at N = 1, 2 and 8 at tt (row `offset_systematic`), and
 bias devices to centre them, and since the kit's models are binned in width, vbref rose by
 15 mV and the outputs' common mode fell to 0.57 V, so every device now keeps the schematic's
 finger width. At fast, hot corners a fixed error of the summing nodes' mean after reset's release
-remains. The parasitic rows meet the specification's 5% at every corner and crossing, and the
-project's 3% margin at tt, ss and ff, but not at the ff crossings (3.41% and 3.56% at 1.62 V and
-85 C, 3.22% on 58 fF at 1.98 V and 85 C with res and cap high) nor on 58 fF at fs, 1.62 V and
--20 C (3.17%), which `signoff/crossing.toml` holds, pending after ten recorded attempts.
+remains. In read 1's TX polarity the parasitic rows meet the specification's 5% at every corner
+and crossing, and the project's 3% margin at tt and ss but not at ff nor at the ff crossings
+(results table above), pending after ten recorded attempts.
 
 The datasheet states the resolution against the integration count from the model's yield over
 mismatch at ss, with each sample's offset taken as a + bN from its transistor reads (`make

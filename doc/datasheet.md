@@ -9,10 +9,12 @@ The two rows are stepped by VDD in opposite directions while the RX line sits at
 ground of a fully differential switched-capacitor integrator, so the pair's common coupling and
 the line's parasitic cancel and only VDD (C_A - C_B) is integrated. After N clocks (8 unless a
 row says otherwise) two StrongARM comparators test the output against ratiometric thresholds at the
-equivalent of +-1 fF. Each pair is read twice with the TX polarity reversed, and a ridge or valley
-code needs both reads to agree, so the integrator's own offset can turn a class into equal but
-never into the opposite class. A production self-test injects known charges with no finger
-present and flags a channel that reads wrong.
+equivalent of +-1 fF with the typical MIM. Cint follows the kit's MIM corner and the finger does
+not, so referred to the finger the thresholds are higher with cap high (ss) and lower with cap low
+(ff). Each pair is read twice with the TX polarity reversed, and a ridge or valley code needs both
+reads to agree, so the integrator's own offset can turn a class into equal but never into the
+opposite class. A production self-test injects known charges with no finger present and flags a
+channel that reads wrong.
 
 The integrator core (`rdo_integrator`) is drawn. The bias, ladder, phase generator, TX drivers,
 injection cell and comparators are schematics. The sequencer and self-test are SystemVerilog,
@@ -86,8 +88,10 @@ registered at the start edge, so changing them during a read has no effect on it
 | 01 | 10 | 01 valley-first |
 | any other pair | | 00 equal |
 
-The ladder's taps follow N, so the thresholds stay at the equivalent of +-1 fF at any count. A
-raw 11 is impossible on a working channel and sets `err`.
+The ladder's taps follow N, so the thresholds stay at the equivalent of +-1 fF at any count, with
+the typical MIM. Cint follows the kit's MIM corner and the finger does not, so referred to the
+finger the thresholds are higher with cap high (ss) and lower with cap low (ff). A raw 11 is
+impossible on a working channel and sets `err`.
 
 In test mode (`test_en` high) the TX rows step as in a read, and two injection capacitors on `rx`
 and `rxd` step with them. Each plate is timed from its own TX pin: plate A follows `tx_a` and plate
@@ -241,7 +245,7 @@ Generated from `signoff run signoff/readout.toml`, finished 2026-12-24 01:18 UTC
 | Worst hold slack at the slow and fast corners with a 5% derate | `flow_hold_slack` | 0.155 | 0.155 | 0.155 | at least 0 | ns | none, one run | routed logic (OpenROAD, sky130hd) | met |
 | Change of the output at 5 fF on the 58 fF baseline as the RX parasitic goes from 121 to 484 fF (transistors) | `parasitic_58`* | 1.67 | 1.67 | 3.244 | at most 5 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
 | As the parasitic row with the 5 fF difference on pixel B, so the charge and the input common-mode loop's correction change sign (transistors) | `parasitic_negative`* | 0.1418 | 1.503 | 2.394 | at most 5 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
-| The parasitic row held to 3%, so that the drawn core keeps 2 points of the limit for the crossings and mismatch (transistors, extracted core) | `parasitic_margin`* | 1.464 | 1.464 | 3.098 | at most 3 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | **not met**, pending |
+| The parasitic row held to 3%, so that the drawn core keeps 2 points of the limit for the crossings (transistors, extracted core) | `parasitic_margin`* | 1.464 | 1.464 | 3.098 | at most 3 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | **not met**, pending |
 | The parasitic_58 row held to 3%, as parasitic_margin (transistors, extracted core) | `parasitic_58_margin`* | 1.67 | 1.67 | 3.244 | at most 3 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | **not met**, pending |
 | Offset of one read at zero difference on both baselines without mismatch, within 0.05 fF of zero: the drawn core's fixed error, apart from the mismatch that offset_0 and offset_58 hold (transistors, extracted core) | `offset_systematic`* | -0.01805 | 0.004724 | 0.01016 | -0.05 to 0.05 | fF | tt ss ff, 6 runs | extracted core, other blocks schematic | met |
 | 2 fF pairs on the 0 fF baseline classified right at nint = 4 and 15 (transistors) | `classify_nint`* | 1 | 1 | 1 | at least 1 |  | tt, 4 runs | extracted core, other blocks schematic | met |
@@ -253,9 +257,9 @@ Generated from `signoff run signoff/readout.toml`, finished 2026-12-24 01:18 UTC
 | Plate B's step at phi2 in read 1 with inj_rxd set, timed from tx_b through the TX driver, in % of vinjh - vinjl (transistors, block bench) | `tx_plate_b_read1`* | 99.95 | 100.1 | 100.1 | 80 to 120 | % | tt ss ff, 3 runs | schematic | met |
 | Plate B's step at phi2 in read 2 with inj_rxd set, as tx_plate_b_read1: it must fall (transistors, block bench) | `tx_plate_b_read2`* | -100.1 | -99.9 | -99.9 | -120 to -80 | % | tt ss ff, 3 runs | schematic | met |
 | Largest step of a plate whose inj bit is clear while the other plate steps, in % of vinjh - vinjl (transistors, block bench) | `tx_plate_still`* | 0.004104 | 0.004104 | 0.01166 | at most 10 | % | tt ss ff, 3 runs | schematic | met |
-| Differential output after 8 integrations at 5 fF, Cp = 121 fF, against the charge-transfer equation 8 dC VDD / Cint; the ladder's thresholds assume it (transistors) | `integrator_gain`* | 93.98 | 96.06 | 97.18 | 90 to 110 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
+| Differential output after 8 integrations at 5 fF, Cp = 121 fF, against the charge-transfer equation 8 dC VDD / Cint, taken against the corner's own Cint, which follows the kit's MIM corner (transistors) | `integrator_gain`* | 93.98 | 96.06 | 97.18 | 90 to 110 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
 | Offset of the input common-mode loop, sigma over mismatch samples; it holds the lines off VCM, which on the 58 fF baseline adds 0.07 fF of offset a mV (transistors) | `icmfb_offset`* | 0.06914 | - | 0.06914 | at most 2 | mV | ss, sigma of 30 samples | extracted core, other blocks schematic | met |
-| The parasitic row's change with mismatch: every one of 10 samples within the limit (transistors) | `parasitic_mismatch`* | 0.6915 | 2.343 | 2.343 | at most 5 | % | tt, 10 mismatch samples | extracted core, other blocks schematic | met |
+| The parasitic row's change with mismatch at tt: every one of 10 samples within the limit (transistors) | `parasitic_mismatch`* | 0.6915 | 2.343 | 2.343 | at most 5 | % | tt, 10 mismatch samples | extracted core, other blocks schematic | met |
 | Untrimmed offset of one read at zero difference on the 0 fF baseline, referred to the input, sigma over the mismatch yield's 100 samples (transistors) | `offset_0`* | 0.04218 | - | 0.04218 | at most 0.25 | fF | ss, sigma of 100 samples | model, each sample's offsets from block runs on the extracted core | met |
 | Untrimmed offset of one read at zero difference on the 58 fF baseline, referred to the input, sigma over the mismatch yield's 100 samples (transistors) | `offset_58`* | 0.04252 | - | 0.04252 | at most 0.25 | fF | ss, sigma of 100 samples | model, each sample's offsets from block runs on the extracted core | met |
 | Supply current of the analog blocks with pd high, mean over 4 us after 20 us of power-down (transistors) | `powerdown_current`* | 0.01841 | 0.04199 | 3.226 | at most 1 | uA | tt ss ff, 3 runs | extracted core, other blocks schematic | **not met**, pending |
@@ -305,6 +309,10 @@ The output at 5 fF as the RX line's parasitic goes from 121 to 484 fF. The lines
 and the points are the transistor runs of the `parasitic` and `parasitic_58` rows, whose changes
 the legend gives. Where the two differ, only the points are figures for the rows, and the
 model's known limits are in `doc/model.md`.
+
+These figures are of read 1's TX polarity. Read 2, with the TX steps reversed, changes more at ss,
+and these rows do not measure it. `parasitic_mismatch` runs at tt, and at ss the second read of
+mismatched parts exceeds 5% in some samples.
 
 ![Offset over mismatch samples](datasheet_offset.png)
 
