@@ -59,7 +59,7 @@ circuit's (`doc/notes/parasitic-ff-integration.md`).
 | classify: 6 pairs right over both reads, every corner | at least 1 | 1 | all | extracted core | met |
 | read_time: start to valid | at most 11 us | 10.742 us | all | extracted core | met |
 | supply_current: average over a double read | at most 180 uA | 109.1 uA | tt | extracted core | met |
-| parasitic: output change, Cp 121 to 484 fF, 5 fF, read 1's TX polarity | at most 5% | 3.10% | ff | extracted core | met |
+| parasitic: output change, Cp 121 to 484 fF, 5 fF | at most 5% | 3.10% | ff | extracted core | met |
 | noise: input-referred, 8 integrations | at most 0.1 fF | 0.041 fF | ss | extracted core (.noise estimate) | met |
 | noise_stretch | at most 0.05 fF | 0.041 fF | ss | extracted core (.noise estimate) | met (stretch) |
 | mismatch_yield: 2 fF classified right, 100 samples | at least 0.99 | 1.00 | ss | model, offsets from the extracted core | met |
@@ -76,7 +76,7 @@ circuit's (`doc/notes/parasitic-ff-integration.md`).
 | *project* parasitic_58: as parasitic, 58 fF baseline | at most 5% | 3.24% | ff | extracted core | met |
 | *project* parasitic_negative: as parasitic, difference on pixel B | at most 5% | 2.39% | ss | extracted core | met |
 | *project* parasitic_margin, parasitic_58_margin: both held to 3% | at most 3% | 3.10%, 3.24% | ff | extracted core | missed, pending |
-| *project* parasitic_mismatch: parasitic, 10 mismatch samples. At tt. At ss the second read of mismatched parts exceeds 5% in some samples | every one at most 5% | 2.34% | tt | extracted core | met |
+| *project* parasitic_mismatch: parasitic, 10 mismatch samples, tt. At ss the second read of mismatched parts exceeds 5% in some samples | every one at most 5% | 2.34% | tt | extracted core | met |
 | *project* offset_systematic: one read at zero difference, no mismatch, 0 and 58 fF | within 0.05 fF | -0.018 fF | ff, 58 fF | extracted core | met |
 | *project* offset_0: one read at zero difference, 0 fF, sigma of 100 samples | at most 0.25 fF | 0.042 fF | ss | extracted core | met |
 | *project* offset_58: as offset_0 on the 58 fF baseline | at most 0.25 fF | 0.043 fF | ss | extracted core | met |
@@ -91,7 +91,7 @@ circuit's (`doc/notes/parasitic-ff-integration.md`).
 | *project* ready_time: pd falling to ready | at most 10 us | 3.99 us | all | extracted core, logic in d_cosim | met |
 | *project* wake_time: analog blocks settled after pd falls | at most 4 us | 3.23 us | ss | extracted core | met |
 | *project* powerdown_current: supply current with pd high, analog blocks | at most 1 uA | 3.23 uA | ff (0.042 uA tt, 0.018 uA ss) | extracted core | missed, pending |
-| *project* integrator_gain: output against 8 dC VDD / Cint, taken against the corner's own Cint | 90 to 110% | 94.0% | ss | extracted core | met |
+| *project* integrator_gain: output against 8 dC VDD / Cint, with the corner's own Cint | 90 to 110% | 94.0% | ss | extracted core | met |
 | core_parasitic (`integrator.toml`): as parasitic, the core driven alone | at most 5% | 1.93% | ss | extracted core | met |
 | *project* core_width (`integrator.toml`) | at most 50 um | 48.5 um | - | drawn core | met |
 | *project* parasitic at four crossings (`crossing.toml`) | at most 5% | 3.81% | ff, 1.62 V, 85 C | extracted core | met |

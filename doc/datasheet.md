@@ -257,7 +257,7 @@ Generated from `signoff run signoff/readout.toml`, finished 2026-12-24 01:18 UTC
 | Plate B's step at phi2 in read 1 with inj_rxd set, timed from tx_b through the TX driver, in % of vinjh - vinjl (transistors, block bench) | `tx_plate_b_read1`* | 99.95 | 100.1 | 100.1 | 80 to 120 | % | tt ss ff, 3 runs | schematic | met |
 | Plate B's step at phi2 in read 2 with inj_rxd set, as tx_plate_b_read1: it must fall (transistors, block bench) | `tx_plate_b_read2`* | -100.1 | -99.9 | -99.9 | -120 to -80 | % | tt ss ff, 3 runs | schematic | met |
 | Largest step of a plate whose inj bit is clear while the other plate steps, in % of vinjh - vinjl (transistors, block bench) | `tx_plate_still`* | 0.004104 | 0.004104 | 0.01166 | at most 10 | % | tt ss ff, 3 runs | schematic | met |
-| Differential output after 8 integrations at 5 fF, Cp = 121 fF, against the charge-transfer equation 8 dC VDD / Cint, taken against the corner's own Cint, which follows the kit's MIM corner (transistors) | `integrator_gain`* | 93.98 | 96.06 | 97.18 | 90 to 110 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
+| Differential output after 8 integrations at 5 fF, Cp = 121 fF, against the charge-transfer equation 8 dC VDD / Cint with the corner's own Cint, which follows the kit's MIM corner (transistors) | `integrator_gain`* | 93.98 | 96.06 | 97.18 | 90 to 110 | % | tt ss ff, 3 runs | extracted core, other blocks schematic | met |
 | Offset of the input common-mode loop, sigma over mismatch samples; it holds the lines off VCM, which on the 58 fF baseline adds 0.07 fF of offset a mV (transistors) | `icmfb_offset`* | 0.06914 | - | 0.06914 | at most 2 | mV | ss, sigma of 30 samples | extracted core, other blocks schematic | met |
 | The parasitic row's change with mismatch at tt: every one of 10 samples within the limit (transistors) | `parasitic_mismatch`* | 0.6915 | 2.343 | 2.343 | at most 5 | % | tt, 10 mismatch samples | extracted core, other blocks schematic | met |
 | Untrimmed offset of one read at zero difference on the 0 fF baseline, referred to the input, sigma over the mismatch yield's 100 samples (transistors) | `offset_0`* | 0.04218 | - | 0.04218 | at most 0.25 | fF | ss, sigma of 100 samples | model, each sample's offsets from block runs on the extracted core | met |
